@@ -1,0 +1,221 @@
+# Measurement code tests
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+import measure  # noqa: E402
+import post_hd  # noqa: E402
+import post_offset  # noqa: E402
+import post_stage  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def polynomial_sine(a1, a2, a3, amplitude, cycles=3, count=32, phase=0.4):
+    x = amplitude * np.cos(2 * np.pi * cycles * np.arange(count) / count + phase)
+    return x, a1 * x + a2 * x ** 2 + a3 * x ** 3
+
+
+def expected_harmonics(a1, a2, a3, amplitude):
+    first = a1 * amplitude + 0.75 * a3 * amplitude ** 3
+    second = a2 * amplitude ** 2 / 2
+    third = a3 * amplitude ** 3 / 4
+    return first, 20 * math.log10(abs(second / first)), 20 * math.log10(abs(third / first)), third / first
+
+
+def write_table(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join([names[0]] + names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in [row[0]] + list(row)) + "\n")
+
+
+# spectrum
+
+@pytest.mark.parametrize("a3", [2e-3, -2e-3, 0.05, -0.05])
+def test_harmonics_known_polynomial(a3):
+    a1, a2, amplitude = 1.9, 0.01, 0.26
+    _, y = polynomial_sine(a1, a2, a3, amplitude)
+    first, hd2, hd3, ratio = expected_harmonics(a1, a2, a3, amplitude)
+    got_amplitude, got_hd2, got_hd3, got_ratio = measure.harmonics(y, 3)
+    assert got_amplitude == pytest.approx(first, rel=1e-9)
+    assert got_hd2 == pytest.approx(hd2, abs=1e-6)
+    assert got_hd3 == pytest.approx(hd3, abs=1e-6)
+    assert got_ratio == pytest.approx(ratio, rel=1e-6)
+    assert math.copysign(1, got_ratio) == math.copysign(1, a3)
+
+
+def test_harmonics_sign_follows_gain_sign():
+    # an inverting stage with the same relative cubic term keeps the sign of a3/a1
+    _, y = polynomial_sine(1.9, 0.0, -0.05, 0.26)
+    _, inverted = polynomial_sine(-1.9, 0.0, 0.05, 0.26)
+    assert measure.harmonics(y, 3)[3] < 0
+    assert measure.harmonics(inverted, 3)[3] < 0
+
+
+def test_harmonics_phase_does_not_matter():
+    for phase in (0.0, 1.0, 2.5, -2.0):
+        _, y = polynomial_sine(1.9, 0.0, 0.03, 0.26, phase=phase)
+        assert measure.harmonics(y, 3)[3] > 0
+
+
+def test_harmonics_amplitude_factor_two():
+    _, y = polynomial_sine(1.0, 0.0, 0.0, 0.25)
+    assert measure.harmonics(y, 3)[0] == pytest.approx(0.25, rel=1e-9)
+    assert measure.harmonics(2 * y, 3)[0] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_harmonics_reject_incoherent_and_short_records():
+    _, y = polynomial_sine(1.0, 0.0, 0.0, 0.25, cycles=4, count=32)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(y, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(y[:4], 3)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(np.zeros(32), 3)
+
+
+# gain, decisions, reconstruction, settling
+
+def test_gain_fit_known_slope_and_sign():
+    x = np.array([-0.2, -0.1, 0.1, 0.25])
+    assert measure.gain_fit(x, 1.87 * x) == pytest.approx(1.87)
+    assert measure.gain_fit(x, -1.87 * x) == pytest.approx(-1.87)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_fit(np.zeros(3), np.ones(3))
+    with pytest.raises(measure.MeasureError):
+        measure.gain_fit(x, x[:2])
+
+
+def test_decisions_levels():
+    code = measure.decisions([1.8, 0.0, 0.1, 1.7], [0.0, 1.8, 0.0, 0.2], 1.8)
+    assert list(code) == [1, -1, 0, 1]
+    with pytest.raises(measure.MeasureError):
+        measure.decisions([1.8], [1.8], 1.8)
+
+
+def test_stage_gain_and_reconstruction_exact():
+    vin = np.array([-0.4, -0.2, -0.05, 0.0, 0.1, 0.3, 0.45])
+    code = np.where(vin > 0.125, 1, np.where(vin < -0.125, -1, 0))
+    residue = 1.9 * (vin - 0.25 * code)
+    gain = measure.stage_gain(vin, code, residue)
+    assert gain == pytest.approx(1.9)
+    assert measure.reconstruction_error_lsb(vin, code, residue, gain) == pytest.approx(0, abs=1e-9)
+
+
+def test_reconstruction_error_picks_worst_in_both_orders():
+    vin = np.array([0.0, 0.1])
+    code = np.array([0, 0])
+    for errors in ([2e-3, -5e-3], [-5e-3, 2e-3]):
+        residue = 2.0 * (vin + np.array(errors))
+        got = measure.reconstruction_error_lsb(vin, code, residue, 2.0)
+        assert got == pytest.approx(5e-3 / measure.LSB_V)
+
+
+def test_reconstruction_wrong_decision_shows():
+    # a decision of +1 where the residue was made with 0 is one DAC step wrong
+    vin = np.array([0.1])
+    got = measure.reconstruction_error_lsb(vin, np.array([1]), np.array([0.19]), 1.9)
+    assert got == pytest.approx(0.25 / measure.LSB_V)
+
+
+def test_reconstruction_clips_residue():
+    got = measure.reconstruction_error_lsb([0.3], [0], [0.57], 1.9)
+    assert got == pytest.approx((0.3 - 0.5 / 1.9) / measure.LSB_V)
+    with pytest.raises(measure.MeasureError):
+        measure.reconstruction_error_lsb([0.3], [0], [0.57], 0.0)
+
+
+def test_settling_worst_in_both_orders_and_sign():
+    final = np.array([0.1, -0.2, 0.3])
+    assert measure.settling_error_mv(final + [0.0, 2e-3, -0.5e-3], final) == pytest.approx(2.0)
+    assert measure.settling_error_mv(final + [-0.5e-3, 0.0, 2e-3], final) == pytest.approx(2.0)
+    assert measure.settling_error_mv(final - [0.0, 2e-3, 0.0], final) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_error_mv([], [])
+
+
+def test_worst_signed_both_orders():
+    assert measure.worst_signed([0.2, -0.5]) == -0.5
+    assert measure.worst_signed([-0.5, 0.2]) == -0.5
+    assert measure.worst_signed([0.6, -0.5]) == 0.6
+
+
+# tables and post scripts
+
+def test_read_table_missing_empty_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_table(str(tmp_path / "none.txt"), ["vin"])
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(measure.MeasureError, match="no data"):
+        measure.read_table(str(empty), ["vin"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("vin vin res\n1.0 1.0 x\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.read_table(str(garbled), ["vin", "res"])
+    short = tmp_path / "short.txt"
+    short.write_text("vin vin res\n1.0 1.0\n")
+    with pytest.raises(measure.MeasureError, match="ragged"):
+        measure.read_table(str(short), ["vin", "res"])
+    nan = tmp_path / "nan.txt"
+    nan.write_text("vin vin res\n1.0 1.0 nan\n")
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.read_table(str(nan), ["vin", "res"])
+    with pytest.raises(measure.MeasureError, match="missing columns"):
+        measure.read_table(str(nan), ["vin", "gate_cm"])
+
+
+def test_post_stage_case():
+    figures = post_stage.stage_figures(os.path.join(CASES, "stage_ideal"))
+    assert figures["gain_fit"] == pytest.approx(1.87, rel=1e-6)
+    assert figures["error_lsb"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["settle_mv"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_post_hd_case(tmp_path):
+    x, y = polynomial_sine(1.87, 0.004, -0.02, 0.2674)
+    gate = np.full(32, 0.2e-3)
+    gate[7] = -0.9e-3
+    write_table(str(tmp_path / "hd.txt"), ["vin", "res", "gate_cm"], zip(x, y, gate))
+    figures = post_hd.hd_figures(str(tmp_path))
+    first, hd2, hd3, ratio = expected_harmonics(1.87, 0.004, -0.02, 0.2674)
+    assert figures["hd3_dbc"] == pytest.approx(hd3, abs=1e-4)
+    assert figures["hd2_dbc"] == pytest.approx(hd2, abs=1e-4)
+    assert figures["a3"] < 0
+    assert figures["gain"] == pytest.approx(first / 0.2674, rel=1e-6)
+    assert figures["gate_cm_mv"] == pytest.approx(-0.9)
+
+
+def test_post_offset_case(tmp_path):
+    vin = [0.0, 0.0, 0.1, -0.1]
+    res = [1.87 * (v + 2e-3) for v in vin]
+    write_table(str(tmp_path / "offset.txt"), ["vin", "res"], zip(vin, res))
+    figures = post_offset.offset_figures(str(tmp_path))
+    assert figures["offset_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["gain"] == pytest.approx(1.87, rel=1e-6)
+    write_table(str(tmp_path / "offset.txt"), ["vin", "res"], zip([0.0, 0.0], [0.1, 0.1]))
+    with pytest.raises(measure.MeasureError):
+        post_offset.offset_figures(str(tmp_path))
+
+
+def test_post_script_fails_without_figures(tmp_path):
+    script = os.path.join(ROOT, "python", "post_stage.py")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    (tmp_path / "stage.txt").write_text("vin vin res_early\n0.1 0.1 oops\n")
+    result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "measurement failed" in result.stderr
+    env.pop("SIGNOFF_DIR")
+    result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
