@@ -8,7 +8,7 @@ import measure
 def offset_figures(folder):
     table = measure.read_table(os.path.join(folder, "offset.txt"), ["vin", "res"])
     vin, residue = table["vin"], table["res"]
-    zero = vin == 0
+    zero = abs(vin) < 1e-3
     if not zero.any() or zero.all():
         raise measure.MeasureError("offset needs conversions at zero input and at a non-zero input")
     offset_out = float(residue[zero].mean())

@@ -1,0 +1,5 @@
+* Residue gain and distortion at the power-on bias code
+.param vcm=0.9
+.param code=32
+.include $ROOT/benches/lib/hd_body.spice
+.end

@@ -1,0 +1,58 @@
+# Decks for command benches
+
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+
+
+class DeckError(Exception):
+    pass
+
+
+def flatten(path, seen=()):
+    """The text of a deck with every '.include $ROOT/...' line replaced by that file."""
+    if path in seen:
+        raise DeckError(f"{path} includes itself")
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            match = INCLUDE.match(line)
+            if match:
+                lines.append(flatten(os.path.join(ROOT, match.group(1)), seen + (path,)))
+            else:
+                lines.append(line.rstrip("\n"))
+    return "\n".join(lines)
+
+
+def signoff_inputs():
+    """The header and cell netlist that signoff hands a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise DeckError(f"not run by signoff: {', '.join(missing)} unset")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+
+
+def run(title, body_lines, folder, header, netlist):
+    """Write a deck of the signoff header, the cells and the body into folder, and run ngspice there."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    deck = os.path.join(folder, "run.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"* {title}\n.include {header}\n.include {netlist}\n")
+        handle.write("\n".join(body_lines) + "\n.end\n")
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise DeckError(f"ngspice failed in {folder} (exit {result.returncode})")
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    for marker in ("Error", "error:", "Timestep too small", "doAnalyses: "):
+        if marker in text:
+            raise DeckError(f"ngspice reported '{marker.strip()}' in {folder}/run.log")
+    return folder
