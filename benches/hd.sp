@@ -1,6 +1,7 @@
 * Residue distortion at the stored bias code
 .include $ROOT/trim/codes.spice
 .param vcm=0.9
+.param cm_step=0
 .param code={code_trimmed}
 .include $ROOT/benches/lib/hd_body.spice
 .end

@@ -12,14 +12,16 @@ binn vinn_src 0 V = 2*vcm - v(vinp_src)
 .control
 save v(vinp) v(vinn) v(resp) v(resn)
 tran 0.1n 250n
+let vdiff_in = v(vinp) - v(vinn)
+let vdiff_res = v(resp) - v(resn)
 let vin_at = vector(4)
 let res_at = vector(4)
 let k = 0
 while k < 4
   let t_sample = (k+1)*50n + 22n
-  let t_final = (k+1)*50n + 48.9n
-  meas tran m_vin find v(vinp,vinn) at=$&t_sample
-  meas tran m_res find v(resp,resn) at=$&t_final
+  let t_final = (k+1)*50n + 46.9n
+  meas tran m_vin find vdiff_in at=$&t_sample
+  meas tran m_res find vdiff_res at=$&t_final
   let vin_at[k] = m_vin
   let res_at[k] = m_res
   let k = k + 1

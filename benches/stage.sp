@@ -11,10 +11,10 @@
 .include $ROOT/benches/lib/supplies.spice
 
 * clocks and the stage with its load
-xphases ph1 ph1e phr ph2 pha phn 0 phases
+xphases ph1 ph1e phr ph2 pha phn phne 0 phases
 xdut vinp vinn resp resn high low vrefp vrefn iref code0 code1 code2 code3 code4 code5
 + ph1 ph1e phr ph2 pha vdd 0 viodeg
-xload resp resn phn vdd 0 next_stage
+xload resp resn phn phne vdd 0 next_stage
 
 * Input: one warm-up period, then 64 conversions. A 52-point ramp, points 0.05 mV each
 * side of both thresholds, and alternating +-0.4 V; each level changes 30 ns into the
@@ -91,9 +91,11 @@ rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
 .control
-save v(vinp) v(vinn) v(resp) v(resn) v(high) v(low) v(vdd) v(vrefp) v(vrefn) v(iref)
+save v(vinp) v(vinn) v(resp) v(resn) v(high) v(low) v(vdd) v(refp_src) v(refn_src)
 + i(vvdd) i(vrefp) i(vrefn)
 tran 0.1n 3250n
+let vdiff_in = v(vinp) - v(vinn)
+let vdiff_res = v(resp) - v(resn)
 
 * power from every supply and reference pin over the 64 conversions
 let power = -v(vdd)*i(vvdd) - v(refp_src)*i(vrefp) - v(refn_src)*i(vrefn)
@@ -110,10 +112,10 @@ let k = 0
 while k < count
   let t_sample = (k+1)*50n + 22n
   let t_early = (k+1)*50n + 46n
-  let t_final = (k+1)*50n + 48.9n
-  meas tran m_vin find v(vinp,vinn) at=$&t_sample
-  meas tran m_early find v(resp,resn) at=$&t_early
-  meas tran m_final find v(resp,resn) at=$&t_final
+  let t_final = (k+1)*50n + 46.9n
+  meas tran m_vin find vdiff_in at=$&t_sample
+  meas tran m_early find vdiff_res at=$&t_early
+  meas tran m_final find vdiff_res at=$&t_final
   meas tran m_high find v(high) at=$&t_final
   meas tran m_low find v(low) at=$&t_final
   let vin_at[k] = m_vin

@@ -4,12 +4,14 @@ import os
 import re
 import subprocess
 
+import measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
 
-class DeckError(Exception):
+class DeckError(measure.MeasureError):
     pass
 
 

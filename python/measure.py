@@ -158,10 +158,15 @@ def run_dir():
     return folder
 
 
-def main(measure):
-    """Run a post script's measure function and fail loudly on a measurement error."""
+def command(function, label):
+    """Run a script's work and exit non-zero, with the reason, on a measurement error."""
     try:
-        report(measure(run_dir()))
+        function()
     except MeasureError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
+        print(f"{label} failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def main(measure):
+    """Print the figures of a post script's measure function."""
+    command(lambda: report(measure(run_dir())), "measurement")

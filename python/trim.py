@@ -4,17 +4,10 @@ import os
 import sys
 
 import deck
+import hd_runs
 import measure
-import post_hd
 
 CODES = range(0, 64)
-
-
-def hd_at(code, header, netlist, folder):
-    body = [f".param code={code}", deck.flatten(os.path.join(deck.ROOT, "benches", "lib", "hd_body.spice"))]
-    run_folder = deck.run(f"Residue distortion at code {code}", body, os.path.join(folder, f"code{code:02d}"),
-                          header, netlist)
-    return post_hd.hd_figures(run_folder)
 
 
 def search(evaluate, low=CODES[0], high=CODES[-1]):
@@ -48,7 +41,7 @@ def search(evaluate, low=CODES[0], high=CODES[-1]):
 def main():
     header, netlist, folder = deck.signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    best, tried = search(lambda code: hd_at(code, header, netlist, folder))
+    best, tried = search(lambda code: hd_runs.hd_at(code, header, netlist, folder))
 
     # keep the record where make trim collects it
     os.makedirs(os.path.join(deck.ROOT, "build", "trim"), exist_ok=True)
@@ -62,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.DeckError, measure.MeasureError) as error:
-        print(f"trim failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.command(main, "trim")

@@ -1,9 +1,9 @@
 # Trimmed code file from the bias code search
 
 import os
-import sys
 
 import deck
+import measure
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -38,10 +38,10 @@ def write(folder, target):
     return codes
 
 
-if __name__ == "__main__":
-    try:
-        codes = write(os.path.join(deck.ROOT, "build", "trim"), os.path.join(deck.ROOT, "trim", "codes.spice"))
-    except deck.DeckError as error:
-        print(f"write_codes failed: {error}", file=sys.stderr)
-        sys.exit(1)
+def main():
+    codes = write(os.path.join(deck.ROOT, "build", "trim"), os.path.join(deck.ROOT, "trim", "codes.spice"))
     print("trimmed codes: " + ", ".join(f"{corner} {code}" for corner, code in codes.items()))
+
+
+if __name__ == "__main__":
+    measure.command(main, "write_codes")

@@ -8,11 +8,11 @@ vdec dec_src 0 0
 rhigh dec_src high 100
 rlow dec_src low 100
 
-xphases ph1 ph1e phr ph2 pha phn 0 phases
+xphases ph1 ph1e phr ph2 pha phn phne 0 phases
 xsampler vinp vinn topp topn vb vrefp vrefn high low ph1 ph1e ph2 vdd 0 sampler
 xamp topp topn resp resn vb ibias phr pha vdd 0 cdl_amp
 xbias iref code0 code1 code2 code3 code4 code5 ibias vdd 0 bias_dac
-xload resp resn phn vdd 0 next_stage
+xload resp resn phn phne vdd 0 next_stage
 
 * input through 50 ohm per side from vinp_src and vinn_src
 rinp vinp_src vinp 50

@@ -1,0 +1,7 @@
+* Residue distortion with the input common mode stepping 20 mV between conversions
+.include $ROOT/trim/codes.spice
+.param vcm=0.9
+.param cm_step=0.01
+.param code={code_trimmed}
+.include $ROOT/benches/lib/hd_body.spice
+.end

@@ -1,0 +1,123 @@
+Design failures
+===============
+
+Each failure met while the stage was designed, with its cause and its fix. Figures are
+from schematic simulations at the corner named.
+
+Amplifier
+---------
+
+Gain spread at the power-on code
+   With IREF proportional to absolute temperature the optimum current follows the MIM
+   corner, and the gain at code 32 spread by -8.6% and +8.7% between ss_cold and ff_hot,
+   more than the 1.75 to 2.0 window allows. A share of C_L that does not follow the MIM
+   corner (an NMOS gate capacitor of about 0.16 pF per side) cut the spread to -5.7% and
+   +5.8%.
+
+Replica ratio drift
+   A plain diode replica with the cascode gates at VDD drifted by -2.1% and +1.8% over the
+   corners, because the main input drains sat near 1.0 V and the replica's at VB (DIBL).
+   The stacked replica drives the cascode gates to the IBIAS level, so every input drain
+   sits near VB, and the drift fell to 0.15%.
+
+Late reset release
+   A three-stage PHR buffer released the resets at 24.04 ns, after the gate step. A
+   two-stage buffer with the output resets on the first stage releases them at 23.87 to
+   23.94 ns.
+
+Trim criterion
+   The cubic coefficient of a fit that also has a fifth-order term crossed zero 1.6 to 2.3
+   codes below the HD3 null (about -63 dBc there). The search uses the signed third
+   harmonic, which lands within 0.4 code of the null.
+
+Null and gain with the real sampler
+   The block bench's emulated sampler had beta 0.758; the real sampler has 0.690. On the
+   stage-level hd bench the null moved to code 41 and the gain at code 32 fell to 1.737.
+   C_DEG was raised by 3.7% and the replica narrowed by 12%.
+
+Sampler
+-------
+
+Input switch driver skew
+   Drivers matched by a pass gate gave -37 to +32 ps of N/P skew over the corners and up
+   to 4.5 mV of bottom-plate common mode at ff_hot. Two inverter chains whose delays scale
+   together bring the skew to -8 to +4 ps.
+
+Flip and short timing
+   Minimum-size gating and four long-channel delay stages put the DAC flip 1.1 ns after the
+   PH2 rise. Faster gating, with the short timed from the same delayed PH2, fixed it.
+
+Slow bottom-plate short
+   A minimum short settled with a time constant of 0.4 ns at tt and 1 ns at ss_cold, so
+   at ss_cold the input step lagged the DAC step by 0.79 ns and the D = +-1 segments were
+   12 to 19 mV off.
+
+Short charge
+   A short whose NMOS was wider than its PMOS added 2 to 6 mV of bottom-plate common mode.
+   A PMOS of similar width, with its body on VREFP, removed it.
+
+Signal-dependent common mode
+   The charge that the input switches leave depends on the input level, and the dummies
+   do not cancel it because their charge is re-evaluated after the short. PMOS bodies on
+   VREFP reduced it.
+
+Slow DAC PMOS
+   A 10 um flip PMOS was 90 ps slower than the NMOS and glitched the common mode at each
+   flip; 16 um matches them.
+
+Sequential switch-off
+   Switching the input NMOS and PMOS off one after the other moved the bottom-plate common
+   mode by -12 to -18 mV, with 6 mV depending on the signal. It was dropped.
+
+Comparators, ladder and bias DAC
+--------------------------------
+
+Undecoupled ladder taps
+   Kickback pulled THP down by 260 mV and THP - THN by 40 mV, so -5 mV inputs decided high.
+   1.8 pF of MIM on each tap and 1 pF between the taps fixed it.
+
+Threshold against input common mode
+   With W = 8 um, L = 0.5 um inputs and a 4 um tail, 20 mV of input common mode moved the
+   threshold by 16 to 19 mV, because the tail node rose and the inputs ran at low
+   overdrive. A 16 um tail, L = 0.7 um inputs and a late reset brought it to 8 to 10 mV.
+   Low-threshold inputs were tried and dropped, because their offset sigma was 9.6 mV.
+
+Latch nodes above the supply
+   The internal nodes reached 2.49 V when the tail collapsed, forward-biasing the reset
+   PMOS drains, because the device model draws part of the input channel charge from them.
+   Releasing the reset PMOS two inverter delays after the tail turns on limits them to
+   2.04 V.
+
+Weak DAC bits at ss_cold
+   PMOS pass switches could not pass the 0.5 V gate bias, so each step was 0.975 unit.
+   NMOS pass switches fixed it.
+
+DAC leakage
+   Minimum-length switch leakage into the gate bias gave 0.22 unit of DNL at ff_hot.
+   L = 1 um switches fixed it.
+
+DAC mirror in triode
+   Standard-threshold PMOS cascodes needed 1.07 V of gate drive and left 0.2 V across the
+   mirror. Low-threshold cascodes fixed it.
+
+DAC gain error
+   NMOS channel-length modulation with 0.12 V of drain mismatch gave -0.5% of gain error.
+   L = 8 um NMOS devices fixed it.
+
+Stage and testbenches
+---------------------
+
+Operating point with the top plates floating
+   With every phase low at 0 ns the operating point left the top plates at 0.05 V, and the
+   first PH1E pulled VB from 0.61 V to 0.49 V. The replica recovered at the slew rate of
+   15 uA into 13 pF, over about ten periods. The phases that are high at 0 ns now start
+   high, so the operating point is the reset state.
+
+Residue memory through the next stage
+   The residue carried 40 to 50% of the previous residue (alternating +-0.4 V inputs read
+   +-0.20 V instead of +-0.28 V, error_lsb 139 LSB). The next stage's top plates were tied
+   to their bias only at 22.7 ns, so the differential charge that they held had 1.1 ns to
+   clear through the output reset, and a third of it remained. Stronger switches made it
+   worse, because the reset PMOS then limits. The next stage now ties its top plates as
+   soon as its own residue is frozen, so only common-mode charge meets the output reset.
+   error_lsb fell to 2.7 LSB with the same cells.

@@ -1,0 +1,76 @@
+# Viodeg
+
+Viodeg is the first stage of a 10-bit, 20 MS/s pipeline converter for a wearable
+ultrasound patch, in SKY130 at 1.8 V (1.71 to 1.89 V, 0 to 70 C). It samples a 1 Vpp-diff
+input on the bottom plates of a MIM array that is also its 1.5-bit sub-DAC, resolves the
+input against +-125 mV with two StrongARM comparators, and amplifies the residue by 1.9
+with an open-loop, pseudo-differential dynamic amplifier. The amplifier's source
+degeneration capacitor cancels its third-order distortion at one bias current
+(capacitively degenerated linearization, CDL), and a 6-bit current DAC sets that current
+from pins, so the residue's HD3 is trimmed per part.
+
+```
+                 PH1 PH1E PH2              PHR PHA          CODE5..0  IREF
+                   |   |   |                 |   |              |       |
+VINP/VINN --+--> [ sampler + MIM DAC ] --TOPP/TOPN--> [ cdl_amp ] --> RESP/RESN --> next stage
+            |          ^      ^                 VB <--------+   ^
+            |          | HIGH | LOW                         |   | IBIAS
+            +--> [ strongarm x2 ] --> HIGH, LOW (pins)   [ bias_dac ]
+                      ^
+             [ threshold_ladder ] <-- VREFP/VREFN
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VINP, VINN | in | input, 1 Vpp-diff full scale, common mode 0.9 V within 20 mV |
+| RESP, RESN | out | residue, 1 Vpp-diff full scale, into the next stage's sampling network |
+| HIGH, LOW | out | captured decisions: input above +125 mV, below -125 mV; valid from 0.5 ns after the PH2 rise to the next PH1 rise, 0 while PH1 is high |
+| VREFP, VREFN | in | references, 1.4 V and 0.4 V, from the reference buffer; 20 pF of MIM decoupling each inside. VREFP also biases the input PMOS wells, so it must be up before signals are applied |
+| IREF | in | 10 uA at 27 C into the pin, proportional to absolute temperature (10 uA x T / 300.15 K) |
+| CODE5..CODE0 | in | bias code, static CMOS; the power-on code is 32 |
+| PH1, PH1E, PHR, PH2, PHA | in | clock phases, see below |
+| VDD, VSS | supply | 1.8 V nominal |
+
+## Timing
+
+PHASE_TABLE
+
+## Use
+
+You need ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy (and
+matplotlib for the plots), and `signoff`, the project's sign-off tool, which judges every
+row of the specification from the project's benches. Its last line decides: only
+`SIGNOFF PASS` is signed off.
+
+| Command | What it does |
+|---|---|
+| `make sim` | the whole stage on its ramp at tt, and `doc/figures/stage_ramp.png` |
+| `make test` | netlists, the measurement tests, `signoff run signoff/viodeg.toml`, and the open items |
+| `make trim` | the bias code search at each corner, written to `trim/codes.spice` |
+| `make sweep` | HD3 and HD2 against every code at tt, `results/sweep_tt.csv` and its plot |
+| `make cm-sweep` | HD3 against the input common mode at tt, `results/cm_sweep_tt.csv` |
+| `make corners-extra` | untrimmed gain at 0 C and 70 C at every corner, `results/corners_extra.txt` |
+| `make floor` | the hd bench at a tenfold tighter tolerance |
+| `make schematics` | the leaf schematics, again from their drawing scripts |
+
+`.ci/run` installs what is missing and runs `make test`.
+
+## Sources
+
+| Path | Content |
+|---|---|
+| `xschem/` | leaf cells: `sampler`, `strongarm`, `threshold_ladder`, `cdl_amp`, `bias_dac` |
+| `xschem/draw/` | the scripts that place each leaf schematic from its size table |
+| `spice/viodeg.spice` | the stage, which instantiates the leaves |
+| `benches/` | ngspice testbenches; `benches/lib/` holds the phases, supplies and the next stage's input network |
+| `python/` | measurement code (spectra, gain fit, reconstruction, settling), the bias code search and the sweeps |
+| `trim/codes.spice` | the trimmed code of each corner, written by `make trim` |
+| `signoff/` | the sign-off configuration, the locked limits and the open items (`signoff/pending`) |
+| `doc/` | design review, design failures, CPU time of the benches, figures |
+| `results/` | recorded sweeps |
