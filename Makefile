@@ -46,7 +46,7 @@ test: netlist pytest signoff
 
 # stage ramp at typical, with its plot
 sim: netlist
-	signoff sim $(CONFIG) stage --corner tt
+	signoff sim $(CONFIG) stage --corner tt --samples 0
 	$(PYTHON) python/plot_stage.py build/signoff/viodeg.sim.stage/spec/stage/tt/stage.txt doc/figures/stage_ramp.png
 
 # bias code search at every corner, written to trim/codes.spice
@@ -57,12 +57,12 @@ trim: netlist
 
 # HD3 and HD2 against every code at typical
 sweep: netlist
-	signoff sim $(CONFIG) sweep --corner tt
+	signoff sim $(CONFIG) sweep --corner tt --samples 0
 	$(PYTHON) python/plot_sweep.py results/sweep_tt.csv doc/figures/sweep_tt.png
 
 # HD3 against the input common mode at typical
 cm-sweep: netlist
-	signoff sim $(CONFIG) cm_sweep --corner tt
+	signoff sim $(CONFIG) cm_sweep --corner tt --samples 0
 
 # untrimmed gain at both ends of the temperature range at every corner
 corners-extra: netlist
@@ -71,7 +71,7 @@ corners-extra: netlist
 
 # hd bench at a tenfold tighter tolerance, for the numerical floor
 floor: netlist
-	signoff sim $(CONFIG) floor --corner tt
+	signoff sim $(CONFIG) floor --corner tt --samples 0
 
 clean:
 	rm -rf build

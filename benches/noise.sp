@@ -67,13 +67,13 @@ setplot noise2
 let amp_v = inoise_total
 
 * Sampled terms, input-referred, both halves: top-plate kT/C on C_in = 1.6 pF, C_DEG
-* reset on 7.6 pF with n = 1.35, output reset on C_L = 1.15 pF (own 0.31 pF, the next
+* reset on 7.75 pF with n = 1.35, output reset on C_L = 1.15 pF (own 0.31 pF, the next
 * stage's 0.8 pF and wiring) at the nominal gain 1.87. MIM values follow the cap corner.
 let kt = op1.kt
 let capf = op1.capf
 let beta_value = ac1.beta_value
 let sample_v2 = 2*kt/(1.6e-12*capf*beta_value)
-let deg_v2 = 2*1.35^2*kt/(7.6e-12*capf*beta_value^2)
+let deg_v2 = 2*1.35^2*kt/(7.75e-12*capf*beta_value^2)
 let load_v2 = 2*kt/(1.15e-12*capf*1.87^2)
 let total = sqrt(amp_v^2 + sample_v2 + deg_v2 + load_v2)
 let noise_amp_uvrms = amp_v*1e6

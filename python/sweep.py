@@ -6,7 +6,7 @@ import deck
 import hd_runs
 import measure
 
-JOBS = int(os.environ.get("SWEEP_JOBS", "4"))
+JOBS = int(os.environ.get("SWEEP_JOBS", "2"))
 
 
 def main():
