@@ -52,7 +52,8 @@ First review
      - Each comparator has a capture flip-flop that samples at the PH2 rise and is
        cleared while PH1 is high, so an unresolved comparator reads D = 0, and the
        capture drives the DAC gating and the pins.
-     - stage bench points 0.05 mV each side of both thresholds
+     - stage bench points 0.05 mV each side of both thresholds; capture bench (rows
+       decision_hold and decision_late_case)
    * - DR5
      - With a temperature-constant IREF the optimum bias follows C_DEG x T, so at the
        power-on code the gain is about 1.71 with high capacitance at 70 C and 2.01 with
@@ -86,7 +87,8 @@ First review
        in a model with no DAC-step parameter.
      - serious
      - Layout fault: one output wire detoured. The model fits the DAC step.
-     - the ``[[fault]]`` entries as their parts are built (see ``signoff/pending``)
+     - the swapped DAC flip fault, caught by function_typical; the layout and model
+       faults stand as open items until their parts are built
 
 Second review
 -------------
@@ -109,26 +111,85 @@ Second review
        the bias follows U_T and only the capacitor spread remains.
      - project row gain_temperature
    * - 2
-     - A capture that is transparent whenever PH1 and PH2 are both low reopens from 49 to
-       50 ns, so HIGH and LOW can disagree with the decision that the DAC used.
+     - A capture that is transparent whenever PH1 and PH2 are both low reopens at the end
+       of PH2, so HIGH and LOW can disagree with the decision that the DAC used.
      - serious
      - The capture is an edge-triggered flip-flop clocked by the PH2 rise and cleared
-       while PH1 is high. HIGH and LOW are valid from the PH2 rise until the next PH1 rise.
-     - strongarm block bench (late decision)
+       while PH1 is high. HIGH and LOW are valid from 0.5 ns after the PH2 rise until the
+       next PH1 rise.
+     - capture bench, project rows decision_hold and decision_late_case: the comparator's
+       decision arrives 6 ns after the PH2 rise, and HIGH must stay at the captured D = 0
+       through the window in which both phases are low
    * - 3
-     - VB is held only by the replica and 10 pF, so a 20 mV step of input common mode
-       between samples leaves about 2.7 mV on VB at the sampling instant.
-     - serious
-     - Open. See ``signoff/pending``.
-     - pending
+     - VB is held only by the replica and its decoupling, so a 20 mV step of input common
+       mode between samples was expected to leave about 2.7 mV on VB at the sampling
+       instant and HD3 near -51 dBc.
+     - not shown
+     - No change. The hd_cm_step bench steps the input common mode by 20 mV at every
+       conversion and measures HD3_CM_STEP_FIGURES, so the case does not hold for this
+       stage. It does hold for the second stage, whose VB would see the residue common
+       mode move by about 130 mV, and stands as an open item until that stage is built.
+     - hd_cm_step bench, project row hd3_cm_step; open item second_stage_vb
    * - 4
-     - Comparator offsets are never simulated, and the model needs them.
+     - Comparator offsets are never simulated, so the model's offsets would be zero or
+       typed in, and the 30 mV threshold budget is checked nowhere.
      - serious
-     - Open until the model is built.
-     - pending
+     - The model is not built. Its open item carries the rule: the offsets come from a
+       seeded mismatch bench of both comparators with the ladder at each corner, and both
+       thresholds are held within 30 mV.
+     - open item model
    * - 5
-     - The model's gain can be compared with the records it was fitted to.
+     - The model's gain can be compared with the records it was fitted to, which hides a
+       wrong load or bias code in the block deck.
      - serious
-     - The model is not built yet. Its gain_error_pct is to be taken against the gain
+     - The model is not built. Its gain_error_pct is to be taken against the gain
        fitted from the whole-stage transistor transient at the same corner and code.
-     - pending
+     - open items model, viodeg:spec:model_gain
+
+Review of the changes
+---------------------
+
+The phase table and the sampler's switch timing changed during design, so the changed
+plan was reviewed again in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - With the bottom-plate short closed at the PH1 fall, the input step reached the
+       amplifier while its reset switches still conducted. The reset devices carried the
+       signal current, and HD3 fell to about -37 dBc.
+     - blocker
+     - The output reset is released at 23.8 ns, before the gate step, and the short and
+       the DAC flips are launched from the same delayed PH2 edge through matched drivers,
+       so both steps arrive together after the release.
+     - hd rows at every corner; stage bench
+   * - C2
+     - The next stage's windows did not line up with a pipeline of two identical stages.
+     - serious
+     - The next stage runs this stage's table shifted by 25 ns: it ties its top plates
+       from 15.8 ns, tracks from 22.7 ns and samples at 47.0 ns.
+     - every bench loads the residue with ``benches/lib/next_stage.spice``
+   * - C3
+     - The second stage's own VB takes the residue common mode swing.
+     - serious
+     - Open until the second stage is built.
+     - open item second_stage_vb
+   * - C4
+     - The gain and the null code were taken from block benches with an emulated
+       sampler (beta 0.758, against 0.690 for the real sampler).
+     - serious
+     - C_DEG and the replica were resized on stage-level runs, and every figure is now
+       taken with the real sampler in the bench.
+     - gain row; ``make trim``; ``make sweep``
+   * - C5
+     - The stage's reconstruction error was 2.7 LSB against 2 LSB.
+     - serious
+     - Fixed by the next-stage timing of C2 and the sampler timing of C1.
+     - rows function_typical and function

@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 
 
 def main(csv_path, png_path):
-    data = np.genfromtxt(csv_path, delimiter=",", names=True, comments="#")
+    data = np.genfromtxt(csv_path, delimiter=",", names=True, skip_header=1)
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot(data["code"], data["hd3_dbc"], "o-", ms=3, label="HD3")
     axis.plot(data["code"], data["hd2_dbc"], "s-", ms=3, label="HD2")

@@ -39,7 +39,22 @@ RESULTS_TABLE
 
 ## Timing
 
-PHASE_TABLE
+The stage runs on a 50 ns period (20 MS/s). Each phase comes from the chip's clock
+generator as a rail-to-rail signal. Times are in ns within one period; a phase that rises
+late in the period stays high into the next one.
+
+| Phase | Rises at | Falls at | Function |
+|---|---|---|---|
+| PH1E | 40.8 | 22.0 | top plates tied to VB; its fall is the sampling instant |
+| PH1 | 47.7 | 22.5 | input switches track, DAC units precharge, comparators reset and captures clear |
+| PHR | 47.7 | 23.8 | amplifier reset: outputs at VDD, degeneration nodes at VSS |
+| PH2 | 24.0 | 47.3 | captures close at the rise; bottom plates shorted and DAC units held or flipped |
+| PHA | 47.7 | 40.0 | amplifier cascodes conduct; integration runs from the PHR fall to the PHA fall |
+
+The residue is final from 40.0 ns until the next PHR rise, so the next stage samples it at
+47.0 ns (its own PH1E fall), which is this table shifted by 25 ns. The comparators decide
+after the PH1 fall, and the captures read them at the PH2 rise. A comparator that has not
+resolved by then gives D = 0, and a later decision does not reach HIGH, LOW or the DAC.
 
 ## Use
 
