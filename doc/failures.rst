@@ -62,8 +62,14 @@ Signal-dependent common mode
    VREFP reduced it.
 
 Slow DAC PMOS
-   A 10 um flip PMOS was 90 ps slower than the NMOS and glitched the common mode at each
-   flip; 16 um matches them.
+   A 10 um flip PMOS was 90 ps slower than its NMOS and glitched the common mode at each
+   flip. The PMOS is now four times the NMOS width (32 um against 8 um).
+
+Reset conducting during the gate step
+   With the bottom-plate short closed at the PH1 fall, the input step reached the
+   amplifier before its output reset was released, so the reset devices carried the
+   signal current and HD3 fell to about -37 dBc. The short is now launched with the DAC
+   flips from the same delayed PH2 edge, after the reset is released at 23.8 ns.
 
 Sequential switch-off
    Switching the input NMOS and PMOS off one after the other moved the bottom-plate common

@@ -1,0 +1,83 @@
+Testbenches
+===========
+
+Every bench is a plain ngspice deck in ``benches/`` or a Python command that runs such
+decks, and ``signoff`` runs them at each corner with ``reltol=1e-4``. The benches feed the
+stage through 50 ohm sources with 2 ns input edges and 150 ps clock edges through 100 ohm,
+load the residue with the next stage's input network (``benches/lib/next_stage.spice``),
+and take the references through 25 ohm.
+
+CPU time
+--------
+
+You can expect these times for one run of each bench at tt on one core of this machine.
+They were measured with ``/usr/bin/time`` around ``signoff sim signoff/viodeg.toml BENCH
+--corner tt --samples 0`` on the schematic netlists, so they include the post scripts.
+The two sweep lines are counts of hd runs times the hd run's time, not measurements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - CPU time (s)
+   * - stage
+     - 3.25 us, 64 conversions of the ramp
+     - 78
+   * - hd, gain, hd_cm_step
+     - 4-conversion amplitude pass, then 32 conversions of a sine
+     - 26 each
+   * - floor
+     - the hd bench at ``reltol=1e-5``
+     - 43
+   * - offset
+     - one mismatch sample
+     - 4.5
+   * - noise
+     - operating point, .ac and .noise
+     - 1.3
+   * - capture
+     - 100 ns, comparator with the sampler as its load
+     - 6.4
+   * - trim
+     - bisection on the signed third harmonic, 8 hd runs at tt
+     - 201
+   * - cm_sweep
+     - 5 hd runs (estimate)
+     - about 130
+   * - sweep
+     - 64 hd runs (estimate)
+     - about 1700
+
+A whole ``signoff run`` with two cores took 535 s for the rows and 74 s for the fault
+(the run of 2026-12-20 on this machine), with 16 hd samples and 30 offset samples at tt
+for the mismatch rows.
+
+Numerical floor
+---------------
+
+The hd bench was run at the trimmed code at tt with three tolerances (``make floor`` for
+1e-5, and a copy of the floor deck at 1e-6). HD2 agrees to 0.03 dB, and HD3 converges
+near -86.5 dBc, so at ``reltol=1e-4`` a figure below about -85 dBc only says that HD3 lies
+below that floor. The tighter tolerances move a3 at code 29 by about -7e-5, a quarter of
+the step from one code to the next, so code 29 stays the code nearest the null.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - HD3 (dBc)
+     - HD2 (dBc)
+     - Signed a3
+   * - 1e-4
+     - -91.70
+     - -86.06
+     - +2.59e-5
+   * - 1e-5
+     - -87.07
+     - -86.05
+     - -4.23e-5
+   * - 1e-6
+     - -86.46
+     - -86.03
+     - -4.57e-5

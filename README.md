@@ -22,7 +22,41 @@ VINP/VINN --+--> [ sampler + MIM DAC ] --TOPP/TOPN--> [ cdl_amp ] --> RESP/RESN 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematic transistors with estimated wire loads, in the
+`signoff run signoff/viodeg.toml` of 2026-12-20 (the CI run, `make test`) unless the
+row names a make target. No layout is drawn yet, so no figure is extracted. The worst
+corner is given; tt is 1.8 V and 27 C, ss_cold is ss at 1.71 V and 0 C with high R and C,
+ff_hot is ff at 1.89 V and 70 C with low R and C.
+
+| Figure | Limit | Result (worst corner) | Status |
+|---|---|---|---|
+| Reconstruction error on the ramp, tt | at most 2 LSB | 0.53 LSB | met |
+| Reconstruction error on the ramp, every corner | at most 2 LSB | 0.85 LSB (ss_cold) | met |
+| HD3 at 1 Vpp-diff residue, trimmed code | at most -60 dBc | -73.3 dBc (ff_hot) | met |
+| HD3 after trim at tt (stretch) | at most -70 dBc | -91.7 dBc, numerical floor near -86.5 dBc | met |
+| Gain at the power-on code 32 | 1.75 to 2.0 | 1.778 (ss_cold) to 1.963 (ff_hot) | met |
+| Gain at code 32 at 0 C and 70 C, every corner | 1.75 to 2.0 | 1.778 to 1.963 | met |
+| HD2, worst of 16 mismatch samples at tt | at most -55 dBc | -67.1 dBc | met |
+| Input-referred offset sigma, 30 samples at tt | at most 4 mV | 1.69 mV | met |
+| Residue settling, 22 ns into the amplify phase | at most 1 mV | 0.054 mV (ff_hot) | met |
+| Input-referred noise, .noise estimate with kT/C | at most 200 uVrms | 192 uVrms (ff_hot) | met |
+| Power at 20 MS/s, tt | at most 0.9 mW | 0.265 mW | met |
+| HD3 with the input common mode stepping 20 mV | at most -60 dBc | -73.9 dBc (ff_hot) | met |
+| Capture holds against a late decision | 0 changes | 0 | met |
+| Model gain against the transistors | at most 1.5 % | model not built | open |
+| Model SNDR, 9-bit ideal backend, ss_cold | at least 58 dB | model not built | open |
+
+The trimmed bias codes are 29 at tt, 49 at ss_cold and 16 at ff_hot (`make trim`,
+`trim/codes.spice`). The bias sweep at tt (`make sweep`, `results/sweep_tt.csv`) has its
+HD3 null at code 29, and HD3 is below -60 dBc from code 26 to 32.
+
+![HD3 and HD2 against the bias code at tt](doc/figures/sweep_tt.png)
+
+![The stage on its ramp at tt](doc/figures/stage_ramp.png)
+
+Outside the specified input common mode of 0.9 V within 20 mV, HD3 at the tt code rises to
+-58.0 dBc at 0.80 V and -63.1 dBc at 1.00 V (`make cm-sweep`, `results/cm_sweep_tt.csv`).
+At 0.88 V and 0.92 V it is -72.8 and -75.8 dBc.
 
 ## Pins
 
