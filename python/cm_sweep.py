@@ -7,7 +7,6 @@ import hd_runs
 import measure
 
 COMMON_MODES = (0.88, 0.92, 0.8, 1.0, 0.9)
-JOBS = int(os.environ.get("SWEEP_JOBS", "2"))
 
 
 def trimmed_code(corner):
@@ -25,7 +24,7 @@ def main():
     header, netlist, folder = deck.signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     code = trimmed_code(corner)
-    results = hd_runs.hd_many([(code, vcm) for vcm in COMMON_MODES], header, netlist, folder, JOBS)
+    results = hd_runs.hd_many([(code, vcm) for vcm in COMMON_MODES], header, netlist, folder)
 
     # record every common mode, failures of the limit too
     os.makedirs(os.path.join(deck.ROOT, "results"), exist_ok=True)

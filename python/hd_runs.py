@@ -18,8 +18,9 @@ def hd_at(code, header, netlist, folder, vcm=0.9):
     return post_hd.hd_figures(run_folder)
 
 
-def hd_many(points, header, netlist, folder, jobs):
-    """hd_at over (code, vcm) points, jobs ngspice runs side by side, results in order."""
+def hd_many(points, header, netlist, folder):
+    """hd_at over (code, vcm) points, SWEEP_JOBS ngspice runs side by side (2 by default), results in order."""
+    jobs = int(os.environ.get("SWEEP_JOBS", "2"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(hd_at, code, header, netlist, folder, vcm) for code, vcm in points]
         return [future.result() for future in futures]

@@ -6,14 +6,12 @@ import deck
 import hd_runs
 import measure
 
-JOBS = int(os.environ.get("SWEEP_JOBS", "2"))
-
 
 def main():
     header, netlist, folder = deck.signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     codes = list(range(64))
-    results = hd_runs.hd_many([(code, 0.9) for code in codes], header, netlist, folder, JOBS)
+    results = hd_runs.hd_many([(code, 0.9) for code in codes], header, netlist, folder)
 
     # record every code, failures of the limit too
     os.makedirs(os.path.join(deck.ROOT, "results"), exist_ok=True)
