@@ -49,9 +49,9 @@ The two sweep lines are counts of hd runs times the hd run's time, not measureme
      - 64 hd runs (estimate)
      - about 1700
 
-A whole ``signoff run`` with two cores took 535 s for the rows and 74 s for the fault
-(the run of 2026-12-20 on this machine), with 16 hd samples and 30 offset samples at tt
-for the mismatch rows.
+In the CI run of 2026-12-20 (``make test`` in a fresh clone, with the core count left to
+``signoff``), the rows took 161 s and the fault 79 s of wall time. The mismatch rows run
+16 hd samples and 30 offset samples at tt.
 
 Numerical floor
 ---------------

@@ -42,9 +42,12 @@ ff_hot is ff at 1.89 V and 70 C with low R and C.
 | Input-referred noise, .noise estimate with kT/C | at most 200 uVrms | 192 uVrms (ff_hot) | met |
 | Power at 20 MS/s, tt | at most 0.9 mW | 0.265 mW | met |
 | HD3 with the input common mode stepping 20 mV | at most -60 dBc | -73.9 dBc (ff_hot) | met |
-| Capture holds against a late decision | 0 changes | 0 | met |
+| Capture holds against a decision 6 ns after the PH2 rise | 0 changes | 0 changes in 2 late decisions | met |
 | Model gain against the transistors | at most 1.5 % | model not built | open |
 | Model SNDR, 9-bit ideal backend, ss_cold | at least 58 dB | model not built | open |
+
+That run ends in `SIGNOFF OPEN`: the stage is not signed off while the two model rows and
+the items in `signoff/pending` (amplifier layout, model, datasheet and their faults) stand.
 
 The trimmed bias codes are 29 at tt, 49 at ss_cold and 16 at ff_hot (`make trim`,
 `trim/codes.spice`). The bias sweep at tt (`make sweep`, `results/sweep_tt.csv`) has its
