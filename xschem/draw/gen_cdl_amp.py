@@ -119,7 +119,7 @@ text(-560, y0 - 10, "out of the replica ratio. The IBIAS pin sits near 1.3 V.")
 fet("n", "MRC", 200, y0, "IBIAS", "IBIAS", "VB", "VSS", S["wcas"] * RATIO, S["lcas"], 1, model=S["rcas"],
     note="replica cascode, scaled with the replica input")
 fet("n", "MRI", 200, y0 + 200, "VB", "VB", "SR", "VSS", S["wfrep"] * S["nfrep"], S["lin"], S["nfrep"],
-    note=f"replica input: {S['nfrep']} fingers of {S['wfrep']} um put the tt null at code 32")
+    note=f"replica input: {S['nfrep']} fingers of {S['wfrep']} um set the tt null near mid-code (code 29 in the stage)")
 fet("n", "MRS", 200, y0 + 400, "SR", "VDD", "VSS", "VSS", S["wsr"] * RATIO, S["lsr"],
     note="copies the source reset drop")
 mim("CB", 900, y0 + 100, "VB", "VSS", S["wdec"], mf=S["mdec"], note="VB decoupling 10 pF")
