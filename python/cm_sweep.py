@@ -5,25 +5,15 @@ import os
 import deck
 import hd_runs
 import measure
+import write_codes
 
 COMMON_MODES = (0.88, 0.92, 0.8, 1.0, 0.9)
-
-
-def trimmed_code(corner):
-    """The stored code of a corner, from trim/codes.spice."""
-    path = os.path.join(deck.ROOT, "trim", "codes.spice")
-    with open(path) as handle:
-        for line in handle:
-            if line.startswith(".param code_tt="):
-                values = dict(item.split("=") for item in line.split()[1:])
-                return int(values[f"code_{corner}"])
-    raise deck.DeckError(f"{path}: no code for {corner}")
 
 
 def main():
     header, netlist, folder = deck.signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    code = trimmed_code(corner)
+    code = write_codes.stored_code(corner, os.path.join(deck.ROOT, "trim", "codes.spice"))
     results = hd_runs.hd_many([(code, vcm) for vcm in COMMON_MODES], header, netlist, folder)
 
     # record every common mode, failures of the limit too

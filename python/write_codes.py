@@ -38,6 +38,20 @@ def write(folder, target):
     return codes
 
 
+def stored_code(corner, path):
+    """The code that a trimmed code file stores for one corner."""
+    if not os.path.isfile(path):
+        raise deck.DeckError(f"{path}: no trimmed codes (run make trim)")
+    with open(path) as handle:
+        lines = [line.split()[1:] for line in handle if line.startswith(".param code_tt=")]
+    if len(lines) != 1:
+        raise deck.DeckError(f"{path}: no single line of stored codes")
+    values = dict(item.partition("=")[::2] for item in lines[0])
+    if not values.get(f"code_{corner}", "").isdigit():
+        raise deck.DeckError(f"{path}: no code for {corner}")
+    return int(values[f"code_{corner}"])
+
+
 def main():
     codes = write(os.path.join(deck.ROOT, "build", "trim"), os.path.join(deck.ROOT, "trim", "codes.spice"))
     print("trimmed codes: " + ", ".join(f"{corner} {code}" for corner, code in codes.items()))

@@ -65,6 +65,28 @@ def test_write_codes_missing_or_garbled(tmp_path):
         write_codes.write(str(tmp_path), str(tmp_path / "codes.spice"))
 
 
+def test_stored_code_reads_each_corner(tmp_path):
+    for corner, best in (("tt", 33), ("ss_cold", 29), ("ff_hot", 37)):
+        (tmp_path / f"{corner}.txt").write_text(f"best {best}\n")
+    target = str(tmp_path / "codes.spice")
+    write_codes.write(str(tmp_path), target)
+    assert [write_codes.stored_code(corner, target) for corner in write_codes.CORNERS] == [33, 29, 37]
+
+
+def test_stored_code_missing_or_garbled(tmp_path):
+    target = tmp_path / "codes.spice"
+    with pytest.raises(deck.DeckError, match="no trimmed codes"):
+        write_codes.stored_code("tt", str(target))
+    target.write_text("* no parameters\n")
+    with pytest.raises(deck.DeckError, match="no single line"):
+        write_codes.stored_code("tt", str(target))
+    target.write_text(".param code_tt=33 code_ss_cold=x\n")
+    with pytest.raises(deck.DeckError, match="no code for ss_cold"):
+        write_codes.stored_code("ss_cold", str(target))
+    with pytest.raises(deck.DeckError, match="no code for ff_hot"):
+        write_codes.stored_code("ff_hot", str(target))
+
+
 def test_flatten_inlines_root_includes(tmp_path):
     text = deck.flatten(os.path.join(ROOT, "benches", "hd.sp"))
     assert "$ROOT" not in text
