@@ -9,7 +9,7 @@ CONFIG := signoff/viodeg.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics test pytest signoff pending sim trim sweep cm-sweep corners-extra floor clean
+.PHONY: all netlist test pytest signoff pending sim trim sweep cm-sweep corners-extra floor clean
 
 all: netlist
 
@@ -23,10 +23,6 @@ build/netlist/%.spice: xschem/%.sch
 	@cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 	    -o $(CURDIR)/build/netlist $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
-
-# leaf schematics from their drawing scripts
-schematics:
-	@for script in xschem/draw/gen_*.py; do echo "draw $$script"; $(PYTHON) $$script || exit 1; done
 
 # measurement code tests
 pytest:

@@ -109,7 +109,9 @@ row of the specification from the project's benches. Its last line decides: only
 | `make cm-sweep` | HD3 against the input common mode at tt, `results/cm_sweep_tt.csv` |
 | `make corners-extra` | untrimmed gain at 0 C and 70 C at every corner, `results/corners_extra.txt` |
 | `make floor` | the hd bench at a tenfold tighter tolerance |
-| `make schematics` | the leaf schematics, again from their drawing scripts |
+
+The leaf schematics in `xschem/` are the source of the design: edit them in xschem, and
+`make netlist` writes their netlists to `build/netlist/`.
 
 `.ci/run` installs what is missing and runs `make test`.
 
@@ -117,8 +119,7 @@ row of the specification from the project's benches. Its last line decides: only
 
 | Path | Content |
 |---|---|
-| `xschem/` | leaf cells: `sampler`, `strongarm`, `threshold_ladder`, `cdl_amp`, `bias_dac` |
-| `xschem/draw/` | the scripts that place each leaf schematic from its size table |
+| `xschem/` | leaf cells (`sampler`, `strongarm`, `threshold_ladder`, `cdl_amp`, `bias_dac`), the source of every size, each with its reason beside the device |
 | `spice/viodeg.spice` | the stage, which instantiates the leaves |
 | `benches/` | ngspice testbenches; `benches/lib/` holds the phases, supplies and the next stage's input network |
 | `python/` | measurement code (spectra, gain fit, reconstruction, settling), the bias code search and the sweeps |
