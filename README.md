@@ -109,6 +109,7 @@ row of the specification from the project's benches. Its last line decides: only
 | `make cm-sweep` | HD3 against the input common mode at tt, `results/cm_sweep_tt.csv` |
 | `make corners-extra` | untrimmed gain at 0 C and 70 C at every corner, `results/corners_extra.txt` |
 | `make floor` | the hd bench at a tenfold tighter tolerance |
+| `make crossed` | the gain, hd, capture, offset and stage benches once at each crossed corner, `results/crossed_corners.txt` |
 
 The leaf schematics in `xschem/` are the source of the design: edit them in xschem, and
 `make netlist` writes their netlists to `build/netlist/`.
@@ -125,5 +126,6 @@ The leaf schematics in `xschem/` are the source of the design: edit them in xsch
 | `python/` | measurement code (spectra, gain fit, reconstruction, settling), the bias code search and the sweeps |
 | `trim/codes.spice` | the trimmed code of each corner, written by `make trim` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items (`signoff/pending`) |
+| `corners/crossed.toml` | the crossed corners, kept out of `signoff/` so that CI does not run them |
 | `doc/` | design review, design failures, CPU time of the benches, figures |
 | `results/` | recorded sweeps |
