@@ -6,12 +6,19 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/viodeg.toml
 
+# Keep matplotlib's cache in the build folder, because HOME may be empty or read-only.
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test pytest signoff pending sim trim sweep cm-sweep corners-extra crossed floor clean
+.PHONY: all deps netlist test pytest signoff pending sim trim sweep cm-sweep corners-extra crossed floor clean
 
 all: netlist
+
+# install the Python packages of requirements.txt
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # netlist leaf cells
 netlist: $(NETLISTS)
@@ -25,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # measurement code tests
-pytest:
+pytest: deps
 	@echo "pytest: measurement code"
 	$(PYTHON) -m pytest -q tests
 
@@ -38,10 +45,10 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-test: netlist pytest signoff
+test: deps netlist pytest signoff
 
 # stage ramp at typical, with its plot
-sim: netlist
+sim: deps netlist
 	signoff sim $(CONFIG) stage --corner tt --samples 0
 	$(PYTHON) python/plot_stage.py build/signoff/viodeg.sim.stage/spec/stage/tt/stage.txt doc/figures/stage_ramp.png
 

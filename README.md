@@ -95,10 +95,12 @@ resolved by then gives D = 0, and a later decision does not reach HIGH, LOW or t
 
 ## Use
 
-You need ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy (and
-matplotlib for the plots), and `signoff`, the project's sign-off tool, which judges every
-row of the specification from the project's benches. Its last line decides: only
-`SIGNOFF PASS` is signed off.
+You need ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pip, and
+`signoff`, the project's sign-off tool, which judges every row of the specification from
+the project's benches. Its last line decides: only `SIGNOFF PASS` is signed off. The Python
+packages (numpy, pytest and matplotlib) are listed in `requirements.txt`, and `make sim`
+and `make test` install them with pip before they run. Matplotlib keeps its cache in
+`build/matplotlib` unless `MPLCONFIGDIR` is set.
 
 | Command | What it does |
 |---|---|
@@ -127,5 +129,6 @@ The leaf schematics in `xschem/` are the source of the design: edit them in xsch
 | `trim/codes.spice` | the trimmed code of each corner, written by `make trim` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items (`signoff/pending`) |
 | `corners/crossed.toml` | the crossed corners, kept out of `signoff/` so that CI does not run them |
+| `requirements.txt` | the Python packages |
 | `doc/` | design review, design failures, CPU time of the benches, figures |
 | `results/` | recorded sweeps |
