@@ -61,6 +61,29 @@ Outside the specified input common mode of 0.9 V within 20 mV, HD3 at the tt cod
 -58.0 dBc at 0.80 V and -63.1 dBc at 1.00 V (`make cm-sweep`, `results/cm_sweep_tt.csv`).
 At 0.88 V and 0.92 V it is -72.8 and -75.8 dBc.
 
+### Crossed corners
+
+The locked corners pair the slow process with a low supply, cold and high R and C, and the
+fast process with the opposite. `make crossed` runs the shortest bench of each block once
+at four crossings of those ranges, without mismatch, on schematic transistors, and writes
+every figure with its command to `results/crossed_corners.txt`. The crossings are defined in
+`corners/crossed.toml`, and each uses the stored bias code of its process (49 for ss, 16 for ff).
+
+| Crossing | Process, supply, temperature, R and C | Gain at code 32 | HD3 at the stored code | Ramp error | Settling | Capture (changes, late cases) |
+|---|---|---|---|---|---|---|
+| ss_hot | ss, 1.89 V, 70 C, high | 1.825 | -52.7 dBc | 0.97 LSB | 0.004 mV | 0, 2 |
+| ff_cold | ff, 1.71 V, 0 C, low | 1.913 | -57.4 dBc | 1.84 LSB | 0.004 mV | 0, 2 |
+| ss_low_rc | ss, 1.8 V, 27 C, low | 1.921 | -45.0 dBc | 2.09 LSB | 0.005 mV | 0, 2 |
+| ff_high_rc | ff, 1.8 V, 27 C, high | 1.825 | -41.7 dBc | 3.47 LSB | 0.007 mV | 0, 2 |
+
+The gain at code 32 keeps at least 2.8% to each limit at every crossing and at both ends of
+the temperature range, and settling and the decision capture hold everywhere. HD3 at the
+stored code misses -60 dBc at all four crossings, because a code trimmed at a locked corner
+lies several codes from the null at another supply, temperature or MIM corner. The ramp
+error misses 2 LSB at the two MIM crossings, where HD3 is worst and the stored code moves
+the fitted stage gain to 2.06 (ss_low_rc) and 1.63 (ff_high_rc). Both misses are open items
+in `signoff/pending`.
+
 ## Pins
 
 | Pin | Direction | Function |
