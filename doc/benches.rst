@@ -53,6 +53,12 @@ In the CI run of 2026-12-20 (``make test`` in a fresh clone, with the core count
 ``signoff``), the rows took 161 s and the fault 79 s of wall time. The mismatch rows run
 16 hd samples and 30 offset samples at tt.
 
+The project rows ``hd2_mismatch_corners`` and ``offset_sigma_corners`` run the same samples
+at ss_cold and ff_hot, which adds 32 hd runs and 60 offset runs to the CI run. The 30 offset
+samples at ss_cold (``signoff sim signoff/viodeg.toml offset --corner ss_cold -j 3``) took
+3 min 25 s of wall time and 527 s of CPU time, about 18 s a sample, while other simulations
+shared the machine.
+
 Numerical floor
 ---------------
 
