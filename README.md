@@ -39,7 +39,8 @@ ff_hot is ff at 1.89 V and 70 C with low R and C.
 | HD2, worst of 16 mismatch samples at tt | at most -55 dBc | -67.1 dBc | met |
 | Input-referred offset sigma, 30 samples at tt | at most 4 mV | 1.69 mV | met |
 | Input-referred offset sigma, 30 samples at ss_cold (`signoff sim signoff/viodeg.toml offset --corner ss_cold`) | at most 4 mV | 1.66 mV | met |
-| HD2 and offset samples at ss_cold and ff_hot, the other cases | as above | not run yet | open |
+| HD2, worst of 16 mismatch samples at ss_cold and ff_hot | at most -55 dBc | not run yet | open |
+| Input-referred offset sigma, 30 samples at ff_hot | at most 4 mV | not run yet | open |
 | Residue settling, 22 ns into the amplify phase | at most 1 mV | 0.054 mV (ff_hot) | met |
 | Input-referred noise, .noise estimate with kT/C | at most 200 uVrms | 192 uVrms (ff_hot) | met |
 | Power at 20 MS/s, tt | at most 0.9 mW | 0.265 mW | met |
