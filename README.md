@@ -87,6 +87,12 @@ error misses 2 LSB at the two MIM crossings, where HD3 is worst and the stored c
 the fitted stage gain to 2.06 (ss_low_rc) and 1.63 (ff_high_rc). Both misses are open items
 in `signoff/pending`.
 
+A code search at each crossing (`signoff sim corners/crossed.toml trim`,
+`results/crossed_trim.txt`) finds the null inside the code range, at code 38 (ss_hot), 19
+(ff_cold), 23 (ss_low_rc) and 37 (ff_high_rc), with HD3 between -75.2 and -80.9 dBc. The
+null therefore moves by up to 26 codes from the stored code of the process with the MIM and
+resistor corner alone, more than the spreads that the budgets give for mismatch and temperature.
+
 ## Pins
 
 | Pin | Direction | Function |
