@@ -71,11 +71,12 @@ def judge(bench, corner, values):
             continue
         value = float(text)
         met = (lowest is None or value >= lowest) and (highest is None or value <= highest)
-        wanted = " to ".join(f"{bound:g}" for bound in (lowest, highest) if bound is not None)
         if lowest is None:
             wanted = f"at most {highest:g}"
         elif highest is None:
             wanted = f"at least {lowest:g}"
+        else:
+            wanted = f"{lowest:g} to {highest:g}"
         line = f"{corner} {bench}.{figure} = {value:g} ({wanted})"
         if figure == "gain":
             low_margin = 100 * (value / lowest - 1)
