@@ -92,6 +92,8 @@ A code search at each crossing (`signoff sim corners/crossed.toml trim`,
 (ff_cold), 23 (ss_low_rc) and 37 (ff_high_rc), with HD3 between -75.2 and -80.9 dBc. The
 null therefore moves by up to 26 codes from the stored code of the process with the MIM and
 resistor corner alone, more than the spreads that the budgets give for mismatch and temperature.
+At the searched code, the ramp error of the two MIM crossings is 1.09 LSB (ss_low_rc, gain
+1.85) and 0.56 LSB (ff_high_rc, gain 1.83), so both misses come from the stored code.
 
 ## Pins
 
