@@ -82,7 +82,7 @@ every figure with its command to `results/crossed_corners.txt`. The crossings ar
 The gain at code 32 keeps at least 2.8% to each limit at every crossing and at both ends of
 the temperature range, and settling and the decision capture hold everywhere. HD3 at the
 stored code misses -60 dBc at all four crossings, because a code trimmed at a locked corner
-lies several codes from the null at another supply, temperature or MIM corner. The ramp
+lies 3 to 26 codes from the null at another supply, temperature or MIM corner. The ramp
 error misses 2 LSB at the two MIM crossings, where HD3 is worst and the stored code moves
 the fitted stage gain to 2.06 (ss_low_rc) and 1.63 (ff_high_rc). Both misses are open items
 in `signoff/pending`.
