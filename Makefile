@@ -9,7 +9,7 @@ CONFIG := signoff/viodeg.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics test pytest signoff pending sim trim sweep cm-sweep corners-extra floor clean
+.PHONY: all netlist layout layout-png schematics test pytest signoff pending sim trim sweep cm-sweep corners-extra floor clean
 
 all: netlist
 
@@ -24,6 +24,23 @@ build/netlist/%.spice: xschem/%.sch
 	    -o $(CURDIR)/build/netlist $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# drawn amplifier, from its Magic script
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/cdl_amp.gds
+
+build/layout/cdl_amp.gds: layout/cdl_amp.tcl
+	@mkdir -p build/layout
+	@echo "layout cdl_amp"
+	@rm -f build/layout/*.mag build/layout/*.gds
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cdl_amp.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for cdl_amp"; tail -20 build/layout/magic.log; exit 1; }
+
+# layout picture for the docs
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/cdl_amp.gds doc/figures/cdl_amp_layout.png
+
 # leaf schematics from their drawing scripts
 schematics:
 	@for script in xschem/draw/gen_*.py; do echo "draw $$script"; $(PYTHON) $$script || exit 1; done
@@ -34,7 +51,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off, then the open items
-signoff: netlist
+signoff: netlist layout
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
@@ -42,7 +59,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-test: netlist pytest signoff
+test: netlist layout pytest signoff
 
 # stage ramp at typical, with its plot
 sim: netlist

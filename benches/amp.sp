@@ -1,0 +1,88 @@
+* Residue amplifier alone into the next stage's load
+
+.include $ROOT/benches/lib/phases.spice
+.include $ROOT/benches/lib/next_stage.spice
+
+.param vcm=0.9
+.param level=0.26
+
+vvdd vdd 0 {vdd}
+
+* Bias current: the bias DAC's output at each corner's stored code (29, 49, 16), taken from
+* a DC operating point of the bias_dac and cdl_amp schematics at that corner, because this
+* configuration holds the amplifier alone.
+.param ibias_dc={corner_id == 0 ? 14.15u : (corner_id == 1 ? 15.71u : 14.06u)}
+iibias vdd ibias {ibias_dc}
+
+xphases ph1 ph1e phr ph2 pha phn phne 0 phases
+xamp topp topn resp resn vb ibias phr pha vdd 0 cdl_amp
+xload resp resn phn phne vdd 0 next_stage
+
+* Sampling capacitors as in the sampler, 10 units of 9.8 x 9.8 um a side
+xcp1 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcp2 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcp3 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcp4 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcp5 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcp6 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcp7 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcp8 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcp9 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcp10 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcn1 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcn2 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcn3 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcn4 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcn5 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcn6 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcn7 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcn8 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcn9 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+xcn10 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+
+* Top plates tied to VB while PH1E is high, through the sampler's switch
+xmbp topp ph1e vb 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xmbn topn ph1e vb 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+
+* Bottom plates: the input while PH1 is high, shorted at vcm from its fall at 22.5 ns to its
+* rise at 47.5 ns, with 200 ps edges through 100 ohm. The input alternates +-level after one
+* conversion at zero, so every residue swings across most of the output range.
+.func drive(k) {k == 0 ? 0 : (k - 2*floor(k/2) == 1 ? level : -level)}
+.func bottom(k, t) {t < 22.4n ? drive(k)/2 : (t < 47.6n ? 0 : drive(k + 1)/2)}
+bbp bp_src 0 V = vcm + bottom(floor(time/50n), time - 50n*floor(time/50n))
+bbn bn_src 0 V = vcm - bottom(floor(time/50n), time - 50n*floor(time/50n))
+rbp bp_edge bp 100
+rbn bn_edge bn 100
+* 200 ps edges from a first-order filter of the ideal steps
+rfp bp_src bp_edge 1k
+cfp bp_edge 0 0.1p
+rfn bn_src bn_edge 1k
+cfn bn_edge 0 0.1p
+
+.control
+save v(resp) v(resn)
+tran 0.05n 450n
+let vdiff_res = v(resp) - v(resn)
+
+* Residue 22 ns after the resets release (23.8 ns) and at the end of the hold
+let count = 8
+let early_at = vector(8)
+let final_at = vector(8)
+let k = 0
+while k < count
+  let t_early = (k+1)*50n + 46n
+  let t_final = (k+1)*50n + 46.9n
+  meas tran m_early find vdiff_res at=$&t_early
+  meas tran m_final find vdiff_res at=$&t_final
+  let early_at[k] = m_early
+  let final_at[k] = m_final
+  let k = k + 1
+end
+setplot new
+let res_early = tran1.early_at
+let res_final = tran1.final_at
+set wr_vecnames
+set wr_singlescale
+wrdata amp.txt res_early res_final
+.endc
+.end

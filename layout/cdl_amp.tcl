@@ -1,0 +1,500 @@
+# Residue amplifier layout
+
+# C_L MIM side in um, the knob that re-centres the extracted gain
+set cl_side 8.51
+
+set grid 0.005
+set unit_deg 17.97
+set unit_dec 22.21
+
+# Convert and snap to the manufacturing grid
+proc on_grid {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc bbox_um {} {
+    set values {}
+    foreach v [select bbox] { lappend values [expr {$v * 0.005}] }
+    return $values
+}
+
+# Draw vias centred on a point
+proc via1 {x y} {
+    box values [on_grid [expr {$x - 0.13}]]um [on_grid [expr {$y - 0.13}]]um [on_grid [expr {$x + 0.13}]]um [on_grid [expr {$y + 0.13}]]um
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box values [on_grid [expr {$x - 0.14}]]um [on_grid [expr {$y - 0.14}]]um [on_grid [expr {$x + 0.14}]]um [on_grid [expr {$y + 0.14}]]um
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box values [on_grid [expr {$x - 0.2}]]um [on_grid [expr {$y - 0.2}]]um [on_grid [expr {$x + 0.2}]]um [on_grid [expr {$y + 0.2}]]um
+    sky130::via3_draw
+}
+
+proc via4 {x y} {
+    box values [on_grid [expr {$x - 0.6}]]um [on_grid [expr {$y - 0.6}]]um [on_grid [expr {$x + 0.6}]]um [on_grid [expr {$y + 0.6}]]um
+    sky130::via4_draw
+}
+
+# Step down from metal 5 to metal 3 at a point
+proc stack53 {x y} {
+    via4 $x $y
+    rect m4 [expr {$x - 0.8}] [expr {$y - 2.4}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    via3 $x [expr {$y - 2.0}]
+}
+
+proc stack43 {x y} {
+    rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    via3 $x $y
+}
+
+# Track rows: source and drain nets below the devices, gate nets above
+set sd_nets {{VSS_SHIELD} {XP} {SP} {SN} {XN} {VSS} {OUTP OUTN} {VDD} {SP_OUT SN_OUT} {PHRD SR} {PHAN} {PHRB VB} {PHAB} {IBIAS}}
+set gate_nets {{INP} {INN} {VSS} {PHAB} {PHRD} {PHRB} {OUTP OUTN} {VDD} {PHR IBIAS} {PHA VB} {PHAN}}
+set track_width 0.48
+set sd_top -1.5
+set gate_bottom 10.0
+
+set index 0
+foreach group $sd_nets {
+    foreach net $group { set sd_y($net) [expr {$sd_top - $index}] }
+    incr index
+}
+set index 0
+foreach group $gate_nets {
+    foreach net $group { set gate_y($net) [expr {$gate_bottom + $index}] }
+    incr index
+}
+
+# Record a track end so that the track covers it
+proc reach {bundle net x} {
+    global span
+    set key "$bundle,$net"
+    if {[info exists span($key)]} {
+        lassign $span($key) x1 x2
+        if {$x < $x1} { set x1 $x }
+        if {$x > $x2} { set x2 $x }
+        set span($key) [list $x1 $x2]
+    } else {
+        set span($key) [list $x $x]
+    }
+}
+
+# Generate one device cell per size and keep its contact geometry
+proc device_cell {type w l nf} {
+    global cells
+    set name [string map {. p} "${type}_w${w}_l${l}_n${nf}"]
+    set name [string map {sky130_fd_pr__ {}} $name]
+    if {[info exists cells($name)]} { return $name }
+    load $name
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::${type}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc 1 botc 0 viagate 100]]
+    sky130::${type}_draw $parameters
+    if {[string match *pfet* $type]} { set contact pdc } else { set contact ndc }
+    select top cell
+    select area $contact
+    lassign [bbox_um] cx1 cy1 cx2 cy2
+    select top cell
+    select area pc
+    set gate [bbox_um]
+    set pitch [expr {($cx2 - $cx1) / $nf}]
+    set cells($name) [list [expr {$cx1 + 0.085}] $pitch [expr {$cy1 - 0.06}] [expr {$cy2 + 0.06}] $gate]
+    load cdl_amp
+    return $name
+}
+
+# Place a device with its diffusion bottom on y = 0; nets name the contacts left to right
+proc mos {type w l nf x gnet nets} {
+    global cells sd_y gate_y
+    set name [device_cell $type $w $l $nf]
+    lassign $cells($name) first pitch bottom top gate
+    set y [expr {-$bottom}]
+    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    getcell $name child 0 0 parent [on_grid $x]um [on_grid $y]um
+
+    # Take each contact down to its track
+    set index 0
+    foreach net $nets {
+        set cx [expr {$x + $first + $index * $pitch}]
+        set ty $sd_y($net)
+        rect m1 [expr {$cx - 0.115}] [expr {$ty - 0.1}] [expr {$cx + 0.115}] 0.05
+        via1 $cx $ty
+        reach sd $net $cx
+        incr index
+    }
+
+    # Join the gate contacts and take them up to the gate track
+    lassign $gate gx1 gy1 gx2 gy2
+    set bx1 [expr {$x + $gx1 - 0.06}]
+    set bx2 [expr {$x + $gx2 + 0.06}]
+    rect m1 $bx1 [expr {$y + $gy1 - 0.03}] $bx2 [expr {$y + $gy2 + 0.03}]
+    set rx [expr {($bx1 + $bx2) / 2.0}]
+    set ty $gate_y($gnet)
+    rect m1 [expr {$rx - 0.115}] [expr {$y + $gy1}] [expr {$rx + 0.115}] [expr {$ty + 0.1}]
+    via1 $rx $ty
+    reach gate $gnet $rx
+}
+
+# Width of a device's diffusion
+proc mos_width {type w l nf} {
+    global cells
+    set name [device_cell $type $w $l $nf]
+    lassign $cells($name) first pitch
+    return [expr {-2.0 * $first + 0.29}]
+}
+
+# Substrate or well tap column, taken down to its track
+proc tap {kind x net {height 2.0}} {
+    global sd_y
+    box values [on_grid [expr {$x - 0.085}]]um 0.06um [on_grid [expr {$x + 0.085}]]um [on_grid [expr {$height - 0.06}]]um
+    if {$kind eq "p"} {
+        sky130::subconn_draw
+    } else {
+        paint nsc
+        box grow n 0.08um
+        box grow s 0.08um
+        paint li
+        box grow n 0.04um
+        box grow s 0.04um
+        box grow e 0.12um
+        box grow w 0.12um
+        paint nsd
+    }
+    box values [on_grid [expr {$x - 0.085}]]um 0.06um [on_grid [expr {$x + 0.085}]]um [on_grid [expr {$height - 0.06}]]um
+    sky130::mcon_draw vert
+    set ty $sd_y($net)
+    rect m1 [expr {$x - 0.115}] [expr {$ty - 0.1}] [expr {$x + 0.115}] 0.1
+    via1 $x $ty
+    reach sd $net $x
+}
+
+# Vertical metal 3 link through both track rows
+proc link {net x y1 y2 {sd 1} {gate 1}} {
+    global sd_y gate_y
+    rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    if {$sd && [info exists sd_y($net)]} {
+        via2 $x $sd_y($net)
+        reach sd $net $x
+    }
+    if {$gate && [info exists gate_y($net)]} {
+        via2 $x $gate_y($net)
+        reach gate $net $x
+    }
+}
+
+load cdl_amp
+box values 0 0 0 0
+
+# Input pair: alternating two-finger units with a dummy at each end
+set pair_pitch 2.5
+for {set i 0} {$i < 16} {incr i} {
+    set x [expr {($i - 7.5) * $pair_pitch}]
+    if {$i % 2 == 0} {
+        mos sky130_fd_pr__nfet_01v8 2.5 0.5 2 $x INP {XP SP XP}
+    } else {
+        mos sky130_fd_pr__nfet_01v8 2.5 0.5 2 $x INN {XN SN XN}
+    }
+}
+foreach side {-1 1} {
+    mos sky130_fd_pr__nfet_01v8 2.5 0.5 2 [expr {$side * 8.5 * $pair_pitch}] VSS {VSS VSS VSS}
+}
+set pair_edge [expr {8.5 * $pair_pitch + 0.935}]
+
+# Both halves, drawn outwards from the pair; the left half mirrors the right
+foreach side {1 -1} half {N P} {
+    set cursor [expr {$pair_edge + 0.8}]
+    tap p [expr {$side * $cursor}] VSS
+    set cursor [expr {$cursor + 1.0}]
+    foreach {type w l nf gnet nets gap} [list \
+        sky130_fd_pr__nfet_01v8 4 0.15 1 PHRD [list S$half VSS] 1.0 \
+        sky130_fd_pr__nfet_01v8_lvt 4 0.15 1 PHAB [list OUT$half X$half] 1.0 \
+        sky130_fd_pr__nfet_01v8 5 2 2 OUT$half {VSS VSS VSS} 0.8] {
+        set width [mos_width $type $w $l $nf]
+        set x [expr {$cursor + $width / 2.0}]
+        if {$side < 0} { set nets [lreverse $nets] }
+        mos $type $w $l $nf [expr {$side * $x}] $gnet $nets
+        set cursor [expr {$cursor + $width + $gap}]
+    }
+    tap p [expr {$side * $cursor}] VSS
+    set cursor [expr {$cursor + 2.0}]
+
+    # Output resets in their own well
+    set well_start $cursor
+    set cursor [expr {$cursor + 0.5}]
+    set nets [list OUT$half VDD]
+    if {$side < 0} { set nets [lreverse $nets] }
+    for {set i 0} {$i < 4} {incr i} {
+        set width [mos_width sky130_fd_pr__pfet_01v8 4 0.15 1]
+        mos sky130_fd_pr__pfet_01v8 4 0.15 1 [expr {$side * ($cursor + $width / 2.0)}] PHRB $nets
+        set cursor [expr {$cursor + $width + 0.6}]
+    }
+    tap n [expr {$side * ($cursor + 0.2)}] VDD 4.0
+    set cursor [expr {$cursor + 0.9}]
+    set x1 [expr {$side * ($well_start - 0.4)}]
+    set x2 [expr {$side * $cursor}]
+    rect nwell [expr {min($x1, $x2)}] -0.6 [expr {max($x1, $x2)}] 5.0
+    set half_end($half) [expr {$cursor + 1.5}]
+}
+
+# Replica bias on the right end
+set cursor $half_end(N)
+tap p $cursor VSS
+set cursor [expr {$cursor + 1.0}]
+foreach {type w l nf gnet nets gap} {
+    sky130_fd_pr__nfet_01v8_lvt 3.17 0.15 1 IBIAS {IBIAS VB} 1.0
+    sky130_fd_pr__nfet_01v8 2.64 0.5 12 VB {VB SR VB SR VB SR VB SR VB SR VB SR VB} 1.0
+    sky130_fd_pr__nfet_01v8 3.17 0.15 1 VDD {SR VSS} 0.8} {
+    set width [mos_width $type $w $l $nf]
+    mos $type $w $l $nf [expr {$cursor + $width / 2.0}] $gnet $nets
+    set cursor [expr {$cursor + $width + $gap}]
+}
+tap p $cursor VSS
+set right_end [expr {$cursor + 1.0}]
+
+# Phase buffers on the left end
+set cursor $half_end(P)
+tap p [expr {-$cursor}] VSS
+set cursor [expr {$cursor + 1.0}]
+foreach {type w l nf gnet nets} {
+    sky130_fd_pr__nfet_01v8 4 0.15 1 PHR {VSS PHRB}
+    sky130_fd_pr__nfet_01v8 2 0.15 1 PHRB {VSS PHRD}
+    sky130_fd_pr__nfet_01v8 0.42 0.15 1 PHA {VSS PHAN}
+    sky130_fd_pr__nfet_01v8 1 0.15 1 PHAN {VSS PHAB}} {
+    set width [mos_width $type $w $l $nf]
+    mos $type $w $l $nf [expr {-($cursor + $width / 2.0)}] $gnet $nets
+    set cursor [expr {$cursor + $width + 0.8}]
+}
+tap p [expr {-$cursor}] VSS
+set cursor [expr {$cursor + 2.0}]
+set well_start $cursor
+set cursor [expr {$cursor + 0.5}]
+foreach {type w l nf gnet nets} {
+    sky130_fd_pr__pfet_01v8 8 0.15 1 PHR {VDD PHRB}
+    sky130_fd_pr__pfet_01v8 4 0.15 1 PHRB {VDD PHRD}
+    sky130_fd_pr__pfet_01v8 0.84 0.15 1 PHA {VDD PHAN}
+    sky130_fd_pr__pfet_01v8 2 0.15 1 PHAN {IBIAS PHAB}} {
+    set width [mos_width $type $w $l $nf]
+    mos $type $w $l $nf [expr {-($cursor + $width / 2.0)}] $gnet $nets
+    set cursor [expr {$cursor + $width + 0.8}]
+}
+tap n [expr {-($cursor + 0.2)}] VDD 4.0
+set cursor [expr {$cursor + 0.9}]
+rect nwell [expr {-$cursor}] -0.6 [expr {-($well_start - 0.4)}] 9.0
+set left_end [expr {-($cursor + 1.0)}]
+
+# Phase links between the track rows on the left end
+set x [expr {$left_end - 1.0}]
+foreach net {PHRB PHRD PHAN PHAB} {
+    link $net $x [expr {$sd_y($net) - 0.3}] [expr {$gate_y($net) + 0.3}]
+    set x [expr {$x - 1.0}]
+}
+link VDD [expr {$right_end + 1.0}] [expr {$sd_y(VDD) - 0.3}] [expr {$gate_y(VDD) + 0.3}]
+
+# MIM block above the gate tracks
+set mim_bottom 24.0
+proc mim_cell {name side} {
+    global cells
+    load $name
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $side l $side]]
+    select top cell
+    select area m3
+    set m3 [bbox_um]
+    select top cell
+    select area mimcc
+    set plate [bbox_um]
+    set cells($name) [list $m3 $plate]
+    load cdl_amp
+}
+
+proc place {name x y} {
+    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    getcell $name child 0 0 parent [on_grid $x]um [on_grid $y]um
+}
+
+mim_cell mim_deg $unit_deg
+mim_cell mim_dec $unit_dec
+mim_cell mim_load $cl_side
+
+# Degeneration arrays: columns alternate ABBABAAB inside a ring of dummies
+set pattern {D A B B A B A A B D}
+set col_pitch 21.0
+set row_pitch 20.0
+set bus_gap 6.0
+lassign $cells(mim_deg) deg_m3 deg_plate
+lassign $deg_plate px1 py1 px2 py2
+set plate_center [expr {($px1 + $px2) / 2.0}]
+set deg_base [expr {$mim_bottom - [lindex $deg_m3 1]}]
+proc deg_y {row} {
+    global deg_base row_pitch bus_gap
+    set y [expr {$deg_base + $row * $row_pitch}]
+    if {$row >= 1} { set y [expr {$y + $bus_gap}] }
+    return $y
+}
+set bus_a [expr {[deg_y 0] + $py2 + 2.6}]
+set bus_b [expr {$bus_a + 3.4}]
+for {set col 0} {$col < 10} {incr col} {
+    set x [expr {($col - 4.5) * $col_pitch}]
+    set kind [lindex $pattern $col]
+    set xp [expr {$x + $plate_center}]
+    for {set row 0} {$row < 5} {incr row} {
+        set y [deg_y $row]
+        place mim_deg $x $y
+        if {$kind eq "D" || $row == 0 || $row == 4} {
+            # Tie a dummy's top plate to its bottom plate
+            rect m4 [expr {$x + $px2 - 0.5}] [expr {$y - 1.0}] [expr {$x + $px2 + 1.8}] [expr {$y + 1.0}]
+        } elseif {$row < 3} {
+            rect m4 [expr {$xp - 1.0}] [expr {$y + $py2 - 0.2}] [expr {$xp + 1.0}] [expr {[deg_y [expr {$row + 1}]] + $py1 + 0.2}]
+        }
+    }
+    set y1 [expr {[deg_y 1] + $py1}]
+    if {$kind eq "A" || $kind eq "B"} {
+        # Equal stubs for both nets, each passing under the other's bus
+        rect m4 [expr {$xp - 1.0}] [expr {$bus_a - 0.8}] [expr {$xp + 1.0}] [expr {$y1 + 0.2}]
+        if {$kind eq "A"} { via4 $xp $bus_a } else { via4 $xp $bus_b }
+    }
+}
+set array_edge [expr {4.5 * $col_pitch + [lindex $deg_m3 2]}]
+set array_top [expr {[deg_y 4] + [lindex $deg_m3 3]}]
+
+# Source buses out to the array's sides and down to the source tracks
+set sp_x [expr {-($array_edge + 3.5)}]
+set sn_x [expr {$array_edge + 3.5}]
+set a_end [expr {(7 - 4.5) * $col_pitch + $plate_center}]
+set b_end [expr {(2 - 4.5) * $col_pitch + $plate_center}]
+rect m5 [expr {$sp_x - 0.8}] [expr {$bus_a - 0.8}] [expr {$a_end + 0.8}] [expr {$bus_a + 0.8}]
+rect m5 [expr {$b_end - 0.8}] [expr {$bus_b - 0.8}] [expr {$sn_x + 0.8}] [expr {$bus_b + 0.8}]
+foreach x [list $sp_x $sn_x] {
+    rect m5 [expr {$x - 0.8}] [expr {$bus_a - 0.8}] [expr {$x + 0.8}] [expr {$bus_b + 0.8}]
+}
+stack53 $sp_x $bus_a
+stack53 $sn_x $bus_a
+set stack_low [expr {$bus_a - 2.0}]
+
+# Source nodes leave the pair on one shared track row, so both halves see the same wiring
+foreach side {-1 1} half {P N} {
+    set x [expr {$side * ($pair_edge + 1.3)}]
+    rect m3 [expr {$x - 0.2}] [expr {$sd_y(S${half}_OUT) - 0.3}] [expr {$x + 0.2}] [expr {$sd_y(S$half) + 0.3}]
+    via2 $x $sd_y(S$half)
+    via2 $x $sd_y(S${half}_OUT)
+    reach sd S$half $x
+    reach sd S${half}_OUT $x
+}
+link SP_OUT $sp_x [expr {$sd_y(SP_OUT) - 0.3}] $stack_low
+link SN_OUT $sn_x [expr {$sd_y(SN_OUT) - 0.3}] $stack_low
+
+# Load capacitors on both sides of the array, bottom plates joined to it
+set corridor [expr {$mim_bottom - 2.0}]
+set out_link 34.0
+lassign $cells(mim_load) load_m3 load_plate
+set load_y [expr {[deg_y 3] - ([lindex $load_m3 1] + [lindex $load_m3 3]) / 2.0}]
+set out_offset [expr {$array_edge + ([lindex $load_m3 2] - [lindex $load_m3 0]) + 5.5}]
+foreach side {-1 1} half {P N} {
+    if {$side < 0} {
+        set x [expr {-$array_edge - 2.0 - [lindex $load_m3 2]}]
+    } else {
+        set x [expr {$array_edge + 2.0 - [lindex $load_m3 0]}]
+    }
+    place mim_load $x $load_y
+    set y1 [expr {$load_y + [lindex $load_m3 1]}]
+    set y2 [expr {$load_y + [lindex $load_m3 3]}]
+    rect m3 [expr {$side * ($array_edge - 0.5)}] $y1 [expr {$side * ($array_edge + 2.5)}] $y2
+    lassign $load_plate lx1 ly1 lx2 ly2
+    set xc [expr {$x + ($lx1 + $lx2) / 2.0}]
+    set top [expr {$load_y + [lindex $load_m3 3] + 1.5}]
+    set xo [expr {$side * $out_offset}]
+    rect m4 [expr {$xc - 1.0}] [expr {$load_y + $ly2 - 0.5}] [expr {$xc + 1.0}] [expr {$top + 1.0}]
+    rect m4 [expr {min($xc, $xo) - 1.0}] $top [expr {max($xc, $xo) + 1.0}] [expr {$top + 1.0}]
+    rect m4 [expr {$xo - 1.0}] [expr {$corridor - 0.5}] [expr {$xo + 1.0}] [expr {$top + 1.0}]
+
+    # Drop to the half's own tracks through the corridor under the MIM block
+    set xl [expr {$side * $out_link}]
+    rect m4 [expr {min($xl, $xo) - 0.4}] [expr {$corridor - 0.5}] [expr {max($xl, $xo) + 0.4}] [expr {$corridor + 0.5}]
+    stack43 $xl $corridor
+    link OUT$half $xl [expr {$sd_y(OUT$half) - 0.3}] [expr {$corridor + 0.2}]
+}
+
+# Decoupling above the array: five columns on VB, one on IBIAS
+lassign $cells(mim_dec) dec_m3 dec_plate
+lassign $dec_plate dx1 dy1 dx2 dy2
+set dec_pitch_x 25.0
+set dec_pitch_y 24.0
+set dec_base [expr {$array_top + 1.0 - [lindex $dec_m3 1]}]
+set dec_center [expr {($dx1 + $dx2) / 2.0}]
+set ib_x [expr {$out_offset + 10.0}]
+set vb_x [expr {$out_offset + 14.0}]
+for {set col 0} {$col < 6} {incr col} {
+    set x [expr {($col - 2.5) * $dec_pitch_x}]
+    set xp [expr {$x + $dec_center}]
+    place mim_dec $x $dec_base
+    place mim_dec $x [expr {$dec_base + $dec_pitch_y}]
+    rect m4 [expr {$xp - 1.0}] [expr {$dec_base + $dy2 - 0.2}] [expr {$xp + 1.0}] [expr {$dec_base + $dec_pitch_y + $dy1 + 0.2}]
+    if {$col < 5} {
+        set y [expr {$dec_base + $dec_pitch_y + $dy2 - 1.0}]
+        via4 $xp $y
+        set vb_bus [expr {$dec_base + $dec_pitch_y + [lindex $dec_m3 3] + 2.0}]
+        rect m5 [expr {$xp - 0.8}] [expr {$y - 0.8}] [expr {$xp + 0.8}] [expr {$vb_bus + 0.8}]
+    } else {
+        set ib_y [expr {$dec_base + $dy1 + 1.0}]
+        via4 $xp $ib_y
+        rect m5 [expr {$xp - 0.8}] [expr {$ib_y - 0.8}] [expr {$ib_x + 0.8}] [expr {$ib_y + 0.8}]
+    }
+}
+set x0 [expr {-2.5 * $dec_pitch_x + $dec_center}]
+rect m5 [expr {$x0 - 0.8}] [expr {$vb_bus - 0.8}] [expr {$vb_x + 0.8}] [expr {$vb_bus + 0.8}]
+rect m5 [expr {$vb_x - 0.8}] [expr {$mim_bottom - 3.2}] [expr {$vb_x + 0.8}] [expr {$vb_bus + 0.8}]
+rect m5 [expr {$ib_x - 0.8}] [expr {$mim_bottom - 3.2}] [expr {$ib_x + 0.8}] [expr {$ib_y + 0.8}]
+stack53 $vb_x [expr {$mim_bottom - 2.5}]
+stack53 $ib_x [expr {$mim_bottom - 2.5}]
+link VB $vb_x [expr {$sd_y(VB) - 0.3}] [expr {$mim_bottom - 4.5}]
+link IBIAS $ib_x [expr {$sd_y(IBIAS) - 0.3}] [expr {$mim_bottom - 4.5}]
+
+# One metal 3 sheet joins every bottom plate to VSS
+set dec_top [expr {$dec_base + $dec_pitch_y + [lindex $dec_m3 3]}]
+rect m3 [expr {-$array_edge}] $mim_bottom $array_edge $dec_top
+foreach x {-30.0 30.0} {
+    link VSS $x [expr {$sd_y(VSS) - 0.3}] [expr {$mim_bottom + 0.5}]
+    via2 $x $sd_y(VSS_SHIELD)
+    reach sd VSS_SHIELD $x
+}
+
+# Tracks
+foreach key [array names span] {
+    lassign [split $key ,] bundle net
+    lassign $span($key) x1 x2
+    if {$bundle eq "sd"} { set y $sd_y($net) } else { set y $gate_y($net) }
+    rect m2 [expr {$x1 - 0.3}] [expr {$y - $track_width / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $track_width / 2.0}]
+}
+
+# Ports and inner net names on the tracks
+proc pin {net bundle {port 1}} {
+    global span sd_y gate_y
+    lassign $span($bundle,$net) x1 x2
+    if {$bundle eq "sd"} { set y $sd_y($net) } else { set y $gate_y($net) }
+    box values [on_grid [expr {$x1 - 0.2}]]um [on_grid [expr {$y - 0.2}]]um [on_grid [expr {$x1 + 0.2}]]um [on_grid [expr {$y + 0.2}]]um
+    label $net c m2
+    if {$port} { port make }
+}
+foreach {net bundle} {INP gate INN gate OUTP sd OUTN sd VB sd IBIAS sd PHR gate PHA gate VDD sd VSS sd} {
+    pin $net $bundle
+}
+foreach {net bundle} {SP sd SN sd XP sd XN sd} {
+    pin $net $bundle 0
+}
+
+select top cell
+puts "cdl_amp: [bbox_um]"
+save cdl_amp
+writeall force
+gds write cdl_amp.gds
+quit -noprompt
