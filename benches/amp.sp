@@ -4,7 +4,7 @@
 .include $ROOT/benches/lib/next_stage.spice
 
 .param vcm=0.9
-.param level=0.26
+.param level=0.22
 
 vvdd vdd 0 {vdd}
 
@@ -45,19 +45,34 @@ xmbp topp ph1e vb 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.
 xmbn topn ph1e vb 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 * Bottom plates: the input while PH1 is high, shorted at vcm from its fall at 22.5 ns to its
-* rise at 47.5 ns, with 200 ps edges through 100 ohm. The input alternates +-level after one
-* conversion at zero, so every residue swings across most of the output range.
-.func drive(k) {k == 0 ? 0 : (k - 2*floor(k/2) == 1 ? level : -level)}
-.func bottom(k, t) {t < 22.4n ? drive(k)/2 : (t < 47.6n ? 0 : drive(k + 1)/2)}
-bbp bp_src 0 V = vcm + bottom(floor(time/50n), time - 50n*floor(time/50n))
-bbn bn_src 0 V = vcm - bottom(floor(time/50n), time - 50n*floor(time/50n))
-rbp bp_edge bp 100
-rbn bn_edge bn 100
-* 200 ps edges from a first-order filter of the ideal steps
-rfp bp_src bp_edge 1k
-cfp bp_edge 0 0.1p
-rfn bn_src bn_edge 1k
-cfn bn_edge 0 0.1p
+* rise at 47.5 ns, through 100 ohm with 200 ps edges. The input alternates +-level
+* after one conversion at zero, so the residue swings across its full range (about 1 Vpp-diff).
+vbp bp_src 0 PWL(
++ 0 {vcm} 22.5n {vcm+(0)/2} 22.7n {vcm+(0)/2} 47.5n {vcm+(0)/2}
++ 47.7n {vcm+(level)/2} 72.5n {vcm+(level)/2} 72.7n {vcm+(0)/2} 97.5n {vcm+(0)/2}
++ 97.7n {vcm+(-level)/2} 122.5n {vcm+(-level)/2} 122.7n {vcm+(0)/2} 147.5n {vcm+(0)/2}
++ 147.7n {vcm+(level)/2} 172.5n {vcm+(level)/2} 172.7n {vcm+(0)/2} 197.5n {vcm+(0)/2}
++ 197.7n {vcm+(-level)/2} 222.5n {vcm+(-level)/2} 222.7n {vcm+(0)/2} 247.5n {vcm+(0)/2}
++ 247.7n {vcm+(level)/2} 272.5n {vcm+(level)/2} 272.7n {vcm+(0)/2} 297.5n {vcm+(0)/2}
++ 297.7n {vcm+(-level)/2} 322.5n {vcm+(-level)/2} 322.7n {vcm+(0)/2} 347.5n {vcm+(0)/2}
++ 347.7n {vcm+(level)/2} 372.5n {vcm+(level)/2} 372.7n {vcm+(0)/2} 397.5n {vcm+(0)/2}
++ 397.7n {vcm+(-level)/2} 422.5n {vcm+(-level)/2} 422.7n {vcm+(0)/2} 447.5n {vcm+(0)/2}
++ 447.7n {vcm+(level)/2}
++ )
+vbn bn_src 0 PWL(
++ 0 {vcm} 22.5n {vcm-(0)/2} 22.7n {vcm-(0)/2} 47.5n {vcm-(0)/2}
++ 47.7n {vcm-(level)/2} 72.5n {vcm-(level)/2} 72.7n {vcm-(0)/2} 97.5n {vcm-(0)/2}
++ 97.7n {vcm-(-level)/2} 122.5n {vcm-(-level)/2} 122.7n {vcm-(0)/2} 147.5n {vcm-(0)/2}
++ 147.7n {vcm-(level)/2} 172.5n {vcm-(level)/2} 172.7n {vcm-(0)/2} 197.5n {vcm-(0)/2}
++ 197.7n {vcm-(-level)/2} 222.5n {vcm-(-level)/2} 222.7n {vcm-(0)/2} 247.5n {vcm-(0)/2}
++ 247.7n {vcm-(level)/2} 272.5n {vcm-(level)/2} 272.7n {vcm-(0)/2} 297.5n {vcm-(0)/2}
++ 297.7n {vcm-(-level)/2} 322.5n {vcm-(-level)/2} 322.7n {vcm-(0)/2} 347.5n {vcm-(0)/2}
++ 347.7n {vcm-(level)/2} 372.5n {vcm-(level)/2} 372.7n {vcm-(0)/2} 397.5n {vcm-(0)/2}
++ 397.7n {vcm-(-level)/2} 422.5n {vcm-(-level)/2} 422.7n {vcm-(0)/2} 447.5n {vcm-(0)/2}
++ 447.7n {vcm-(level)/2}
++ )
+rbp bp_src bp 100
+rbn bn_src bn 100
 
 .control
 save v(resp) v(resn)

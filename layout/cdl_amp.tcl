@@ -107,7 +107,7 @@ proc device_cell {type w l nf} {
     select top cell
     select area pc
     set gate [bbox_um]
-    set pitch [expr {($cx2 - $cx1) / $nf}]
+    set pitch [expr {($cx2 - $cx1 - 0.17) / $nf}]
     set cells($name) [list [expr {$cx1 + 0.085}] $pitch [expr {$cy1 - 0.06}] [expr {$cy2 + 0.06}] $gate]
     load cdl_amp
     return $name
@@ -118,7 +118,8 @@ proc mos {type w l nf x gnet nets} {
     global cells sd_y gate_y
     set name [device_cell $type $w $l $nf]
     lassign $cells($name) first pitch bottom top gate
-    set y [expr {-$bottom}]
+    set x [on_grid $x]
+    set y [on_grid [expr {-$bottom}]]
     box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     getcell $name child 0 0 parent [on_grid $x]um [on_grid $y]um
 
@@ -156,6 +157,7 @@ proc mos_width {type w l nf} {
 # Substrate or well tap column, taken down to its track
 proc tap {kind x net {height 2.0}} {
     global sd_y
+    set x [on_grid $x]
     box values [on_grid [expr {$x - 0.085}]]um 0.06um [on_grid [expr {$x + 0.085}]]um [on_grid [expr {$height - 0.06}]]um
     if {$kind eq "p"} {
         sky130::subconn_draw
@@ -209,6 +211,17 @@ foreach side {-1 1} {
     mos sky130_fd_pr__nfet_01v8 2.5 0.5 2 [expr {$side * 8.5 * $pair_pitch}] VSS {VSS VSS VSS}
 }
 set pair_edge [expr {8.5 * $pair_pitch + 0.935}]
+
+# Substrate tap strip above the pair, taken to VSS between units
+box values [on_grid [expr {-$pair_edge}]]um 6.0um [on_grid $pair_edge]um 6.17um
+sky130::subconn_draw
+foreach x {-10.0 0.0 10.0} {
+    box values [on_grid [expr {$x - 0.085}]]um 6.0um [on_grid [expr {$x + 0.085}]]um 6.17um
+    sky130::mcon_draw
+    rect m1 [expr {$x - 0.115}] 6.0 [expr {$x + 0.115}] [expr {$gate_y(VSS) + 0.1}]
+    via1 $x $gate_y(VSS)
+    reach gate VSS $x
+}
 
 # Both halves, drawn outwards from the pair; the left half mirrors the right
 foreach side {1 -1} half {N P} {
@@ -352,15 +365,15 @@ for {set col 0} {$col < 10} {incr col} {
         place mim_deg $x $y
         if {$kind eq "D" || $row == 0 || $row == 4} {
             # Tie a dummy's top plate to its bottom plate
-            rect m4 [expr {$x + $px2 - 0.5}] [expr {$y - 1.0}] [expr {$x + $px2 + 1.8}] [expr {$y + 1.0}]
+            rect m4 [expr {$x + $px2}] [expr {$y - 1.0}] [expr {$x + $px2 + 1.8}] [expr {$y + 1.0}]
         } elseif {$row < 3} {
-            rect m4 [expr {$xp - 1.0}] [expr {$y + $py2 - 0.2}] [expr {$xp + 1.0}] [expr {[deg_y [expr {$row + 1}]] + $py1 + 0.2}]
+            rect m4 [expr {$xp - 1.0}] [expr {$y + $py2}] [expr {$xp + 1.0}] [expr {[deg_y [expr {$row + 1}]] + $py1}]
         }
     }
     set y1 [expr {[deg_y 1] + $py1}]
     if {$kind eq "A" || $kind eq "B"} {
         # Equal stubs for both nets, each passing under the other's bus
-        rect m4 [expr {$xp - 1.0}] [expr {$bus_a - 0.8}] [expr {$xp + 1.0}] [expr {$y1 + 0.2}]
+        rect m4 [expr {$xp - 1.0}] [expr {$bus_a - 0.8}] [expr {$xp + 1.0}] $y1
         if {$kind eq "A"} { via4 $xp $bus_a } else { via4 $xp $bus_b }
     }
 }
@@ -413,7 +426,7 @@ foreach side {-1 1} half {P N} {
     set xc [expr {$x + ($lx1 + $lx2) / 2.0}]
     set top [expr {$load_y + [lindex $load_m3 3] + 1.5}]
     set xo [expr {$side * $out_offset}]
-    rect m4 [expr {$xc - 1.0}] [expr {$load_y + $ly2 - 0.5}] [expr {$xc + 1.0}] [expr {$top + 1.0}]
+    rect m4 [expr {$xc - 1.0}] [expr {$load_y + $ly2}] [expr {$xc + 1.0}] [expr {$top + 1.0}]
     rect m4 [expr {min($xc, $xo) - 1.0}] $top [expr {max($xc, $xo) + 1.0}] [expr {$top + 1.0}]
     rect m4 [expr {$xo - 1.0}] [expr {$corridor - 0.5}] [expr {$xo + 1.0}] [expr {$top + 1.0}]
 
@@ -431,29 +444,28 @@ set dec_pitch_x 25.0
 set dec_pitch_y 24.0
 set dec_base [expr {$array_top + 1.0 - [lindex $dec_m3 1]}]
 set dec_center [expr {($dx1 + $dx2) / 2.0}]
-set ib_x [expr {$out_offset + 10.0}]
-set vb_x [expr {$out_offset + 14.0}]
+set plate_top [expr {$dec_base + $dec_pitch_y + $dy2}]
+set vb_bus [expr {$dec_base + $dec_pitch_y + [lindex $dec_m3 3] + 2.5}]
+set ib_bus [expr {$vb_bus + 4.0}]
+set vb_x [expr {$out_offset + 10.0}]
+set ib_x [expr {$out_offset + 14.0}]
 for {set col 0} {$col < 6} {incr col} {
     set x [expr {($col - 2.5) * $dec_pitch_x}]
     set xp [expr {$x + $dec_center}]
     place mim_dec $x $dec_base
     place mim_dec $x [expr {$dec_base + $dec_pitch_y}]
-    rect m4 [expr {$xp - 1.0}] [expr {$dec_base + $dy2 - 0.2}] [expr {$xp + 1.0}] [expr {$dec_base + $dec_pitch_y + $dy1 + 0.2}]
-    if {$col < 5} {
-        set y [expr {$dec_base + $dec_pitch_y + $dy2 - 1.0}]
-        via4 $xp $y
-        set vb_bus [expr {$dec_base + $dec_pitch_y + [lindex $dec_m3 3] + 2.0}]
-        rect m5 [expr {$xp - 0.8}] [expr {$y - 0.8}] [expr {$xp + 0.8}] [expr {$vb_bus + 0.8}]
-    } else {
-        set ib_y [expr {$dec_base + $dy1 + 1.0}]
-        via4 $xp $ib_y
-        rect m5 [expr {$xp - 0.8}] [expr {$ib_y - 0.8}] [expr {$ib_x + 0.8}] [expr {$ib_y + 0.8}]
-    }
+    rect m4 [expr {$xp - 1.0}] [expr {$dec_base + $dy2}] [expr {$xp + 1.0}] [expr {$dec_base + $dec_pitch_y + $dy1}]
+
+    # Leave each column from its top edge, so no via sits on a top plate
+    if {$col < 5} { set bus $vb_bus } else { set bus $ib_bus }
+    rect m4 [expr {$xp - 1.0}] $plate_top [expr {$xp + 1.0}] [expr {$bus + 0.8}]
+    via4 $xp $bus
 }
 set x0 [expr {-2.5 * $dec_pitch_x + $dec_center}]
 rect m5 [expr {$x0 - 0.8}] [expr {$vb_bus - 0.8}] [expr {$vb_x + 0.8}] [expr {$vb_bus + 0.8}]
-rect m5 [expr {$vb_x - 0.8}] [expr {$mim_bottom - 3.2}] [expr {$vb_x + 0.8}] [expr {$vb_bus + 0.8}]
-rect m5 [expr {$ib_x - 0.8}] [expr {$mim_bottom - 3.2}] [expr {$ib_x + 0.8}] [expr {$ib_y + 0.8}]
+rect m5 [expr {$xp - 0.8}] [expr {$ib_bus - 0.8}] [expr {$ib_x + 0.8}] [expr {$ib_bus + 0.8}]
+rect m5 [expr {$vb_x - 0.8}] [expr {$mim_bottom - 3.6}] [expr {$vb_x + 0.8}] [expr {$vb_bus + 0.8}]
+rect m5 [expr {$ib_x - 0.8}] [expr {$mim_bottom - 3.6}] [expr {$ib_x + 0.8}] [expr {$ib_bus + 0.8}]
 stack53 $vb_x [expr {$mim_bottom - 2.5}]
 stack53 $ib_x [expr {$mim_bottom - 2.5}]
 link VB $vb_x [expr {$sd_y(VB) - 0.3}] [expr {$mim_bottom - 4.5}]
