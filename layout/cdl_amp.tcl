@@ -115,7 +115,7 @@ proc device_cell {type w l nf} {
 
 # Place a device with its diffusion bottom on y = 0; nets name the contacts left to right
 proc mos {type w l nf x gnet nets} {
-    global cells sd_y gate_y
+    global cells sd_y gate_y stripe_floor riser_top
     set name [device_cell $type $w $l $nf]
     lassign $cells($name) first pitch bottom top gate
     set x [on_grid $x]
@@ -128,7 +128,8 @@ proc mos {type w l nf x gnet nets} {
     foreach net $nets {
         set cx [expr {$x + $first + $index * $pitch}]
         set ty $sd_y($net)
-        rect m1 [expr {$cx - 0.115}] [expr {$ty - 0.1}] [expr {$cx + 0.115}] 0.05
+        set bottom [expr {min($ty - 0.1, $stripe_floor)}]
+        rect m1 [expr {$cx - 0.115}] $bottom [expr {$cx + 0.115}] 0.05
         via1 $cx $ty
         reach sd $net $cx
         incr index
@@ -141,7 +142,8 @@ proc mos {type w l nf x gnet nets} {
     rect m1 $bx1 [expr {$y + $gy1 - 0.03}] $bx2 [expr {$y + $gy2 + 0.03}]
     set rx [expr {($bx1 + $bx2) / 2.0}]
     set ty $gate_y($gnet)
-    rect m1 [expr {$rx - 0.115}] [expr {$y + $gy1}] [expr {$rx + 0.115}] [expr {$ty + 0.1}]
+    set top [expr {max($ty + 0.1, $riser_top)}]
+    rect m1 [expr {$rx - 0.115}] [expr {$y + $gy1}] [expr {$rx + 0.115}] $top
     via1 $rx $ty
     reach gate $gnet $rx
 }
@@ -197,7 +199,11 @@ proc link {net x y1 y2 {sd 1} {gate 1}} {
 load cdl_amp
 box values 0 0 0 0
 
-# Input pair: alternating two-finger units with a dummy at each end
+# Input pair: alternating two-finger units with a dummy at each end. Every stripe and riser
+# of the pair and of the matched devices runs to the same depth, so both halves carry equal
+# wiring although their tracks differ.
+set stripe_floor [expr {$sd_y(XN) - 0.3}]
+set riser_top [expr {$gate_y(INN) + 0.3}]
 set pair_pitch 2.5
 for {set i 0} {$i < 16} {incr i} {
     set x [expr {($i - 7.5) * $pair_pitch}]
@@ -258,6 +264,9 @@ foreach side {1 -1} half {N P} {
     rect nwell [expr {min($x1, $x2)}] -0.6 [expr {max($x1, $x2)}] 5.0
     set half_end($half) [expr {$cursor + 1.5}]
 }
+
+set stripe_floor 0.0
+set riser_top 0.0
 
 # Replica bias on the right end
 set cursor $half_end(N)
