@@ -75,6 +75,42 @@ Sequential switch-off
    Switching the input NMOS and PMOS off one after the other moved the bottom-plate common
    mode by -12 to -18 mV, with 6 mV depending on the signal. It was dropped.
 
+Amplifier layout
+----------------
+
+These were met while the amplifier was drawn (``layout/cdl_amp.tcl``). DRC is the kit's
+KLayout deck with Magic's full rules, and the capacitances are from Magic's extraction.
+
+Output shorted to ground
+   The load capacitors overlapped the degeneration array's metal 3 by 0.5 um so that their
+   bottom plates joined it, and the top plate of the right one then touched the metal 4
+   strip over a dummy unit's bottom-plate contact. LVS reported OUTN shorted to VSS. The
+   load capacitors now stand 2 um from the array, joined to it by a metal 3 strip.
+
+Stripes off their contacts
+   The finger pitch was taken from the outer edges of the contact row, so each source and
+   drain stripe landed 0.17 um per finger beside its contact. LVS still matched through the
+   overlaps, but DRC found 96 metal 1 width errors. The pitch is now taken between contact
+   centres.
+
+Vias on MIM top plates
+   A via4 placed on a top plate replaces the MIM contact under it in Magic, which left
+   slivers of MIM contact narrower than 0.32 um (via3.1). Every column of capacitors now
+   leaves through a metal 4 stub beyond its plate edge, and the vias sit on the stubs.
+
+Latch-up distance in the input pair
+   The centre of the 42 um input pair was more than 15 um from the nearest substrate tap
+   (LU.2). A tap strip now runs over the pair, tied to VSS between units.
+
+Unequal wiring of the two halves
+   With all tracks on one side of the devices, the stripes to the deeper of two tracks were
+   longer, and the cascode sources differed by 5.8 fF (XP 25.9 fF, XN 31.7 fF). Tracks and
+   links beside only one output added 2.7 fF to OUTN. Every stripe and riser of the matched
+   devices now runs to one depth, each node has a like neighbour on both sides, the outputs
+   reach their load capacitors through a corridor under the MIM block, and the source nodes
+   leave the pair on a shared track row. The halves now differ by 0.8 fF on the outputs
+   and 2.5 fF on the source nodes (of about 8.4 pF), and the cascode sources match.
+
 Comparators, ladder and bias DAC
 --------------------------------
 

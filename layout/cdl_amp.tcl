@@ -57,23 +57,26 @@ proc stack43 {x y} {
     via3 $x $y
 }
 
-# Track rows: source and drain nets below the devices, gate nets above
-set sd_nets {{VSS_SHIELD} {XP} {SP} {SN} {XN} {VSS} {OUTP OUTN} {VDD} {SP_OUT SN_OUT} {PHRD SR} {PHAN} {PHRB VB} {PHAB} {IBIAS}}
-set gate_nets {{INP} {INN} {VSS} {PHAB} {PHRD} {PHRB} {OUTP OUTN} {VDD} {PHR IBIAS} {PHA VB} {PHAN}}
+# Track rows: source and drain nets below each device row, gate nets above it. The main
+# row holds the matched devices, the second row the phase buffers and the replica. Empty
+# rows keep switching phases apart.
 set track_width 0.48
-set sd_top -1.5
-set gate_bottom 10.0
-
-set index 0
-foreach group $sd_nets {
-    foreach net $group { set sd_y($net) [expr {$sd_top - $index}] }
-    incr index
+set row2_base -27.5
+set rows {
+    1 sd -1.5 -1 {{VSS_SHIELD} {XP} {SP} {SN} {XN} {VSS} {OUTP OUTN} {VDD} {SP_OUT SN_OUT}}
+    1 gate 10.0 1 {{INP} {INN} {VSS} {PHAB} {} {PHRD} {} {PHRB} {OUTP OUTN}}
+    2 gate -11.5 -1 {{PHR VB} {} {PHRB IBIAS} {} {PHA VDD} {} {PHAN}}
+    2 sd -29.0 -1 {{VSS} {VDD} {PHRB SR} {} {PHRD VB} {} {PHAN} {} {PHAB} {IBIAS}}
 }
-set index 0
-foreach group $gate_nets {
-    foreach net $group { set gate_y($net) [expr {$gate_bottom + $index}] }
-    incr index
+foreach {row bundle start step groups} $rows {
+    set index 0
+    foreach group $groups {
+        foreach net $group { set ${bundle}_y($row:$net) [expr {$start + $step * $index}] }
+        incr index
+    }
 }
+set row 1
+set row_base 0.0
 
 # Record a track end so that the track covers it
 proc reach {bundle net x} {
@@ -115,11 +118,11 @@ proc device_cell {type w l nf} {
 
 # Place a device with its diffusion bottom on y = 0; nets name the contacts left to right
 proc mos {type w l nf x gnet nets} {
-    global cells sd_y gate_y stripe_floor riser_top
+    global cells sd_y gate_y stripe_floor riser_top row row_base
     set name [device_cell $type $w $l $nf]
     lassign $cells($name) first pitch bottom top gate
     set x [on_grid $x]
-    set y [on_grid [expr {-$bottom}]]
+    set y [on_grid [expr {$row_base - $bottom}]]
     box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     getcell $name child 0 0 parent [on_grid $x]um [on_grid $y]um
 
@@ -127,11 +130,11 @@ proc mos {type w l nf x gnet nets} {
     set index 0
     foreach net $nets {
         set cx [expr {$x + $first + $index * $pitch}]
-        set ty $sd_y($net)
+        set ty $sd_y($row:$net)
         set bottom [expr {min($ty - 0.1, $stripe_floor)}]
-        rect m1 [expr {$cx - 0.115}] $bottom [expr {$cx + 0.115}] 0.05
+        rect m1 [expr {$cx - 0.115}] $bottom [expr {$cx + 0.115}] [expr {$row_base + 0.05}]
         via1 $cx $ty
-        reach sd $net $cx
+        reach sd $row:$net $cx
         incr index
     }
 
@@ -141,11 +144,11 @@ proc mos {type w l nf x gnet nets} {
     set bx2 [expr {$x + $gx2 + 0.06}]
     rect m1 $bx1 [expr {$y + $gy1 - 0.03}] $bx2 [expr {$y + $gy2 + 0.03}]
     set rx [expr {($bx1 + $bx2) / 2.0}]
-    set ty $gate_y($gnet)
+    set ty $gate_y($row:$gnet)
     set top [expr {max($ty + 0.1, $riser_top)}]
     rect m1 [expr {$rx - 0.115}] [expr {$y + $gy1}] [expr {$rx + 0.115}] $top
     via1 $rx $ty
-    reach gate $gnet $rx
+    reach gate $row:$gnet $rx
 }
 
 # Width of a device's diffusion
@@ -158,9 +161,11 @@ proc mos_width {type w l nf} {
 
 # Substrate or well tap column, taken down to its track
 proc tap {kind x net {height 2.0}} {
-    global sd_y
+    global sd_y row row_base
     set x [on_grid $x]
-    box values [on_grid [expr {$x - 0.085}]]um 0.06um [on_grid [expr {$x + 0.085}]]um [on_grid [expr {$height - 0.06}]]um
+    set y1 [on_grid [expr {$row_base + 0.06}]]
+    set y2 [on_grid [expr {$row_base + $height - 0.06}]]
+    box values [on_grid [expr {$x - 0.085}]]um ${y1}um [on_grid [expr {$x + 0.085}]]um ${y2}um
     if {$kind eq "p"} {
         sky130::subconn_draw
     } else {
@@ -174,25 +179,26 @@ proc tap {kind x net {height 2.0}} {
         box grow w 0.12um
         paint nsd
     }
-    box values [on_grid [expr {$x - 0.085}]]um 0.06um [on_grid [expr {$x + 0.085}]]um [on_grid [expr {$height - 0.06}]]um
+    box values [on_grid [expr {$x - 0.085}]]um ${y1}um [on_grid [expr {$x + 0.085}]]um ${y2}um
     sky130::mcon_draw vert
-    set ty $sd_y($net)
-    rect m1 [expr {$x - 0.115}] [expr {$ty - 0.1}] [expr {$x + 0.115}] 0.1
+    set ty $sd_y($row:$net)
+    rect m1 [expr {$x - 0.115}] [expr {$ty - 0.1}] [expr {$x + 0.115}] [expr {$row_base + 0.1}]
     via1 $x $ty
-    reach sd $net $x
+    reach sd $row:$net $x
 }
 
-# Vertical metal 3 link through both track rows
-proc link {net x y1 y2 {sd 1} {gate 1}} {
+# Vertical metal 3 link, with a via on every track of its net that it crosses
+proc link {net x y1 y2} {
     global sd_y gate_y
     rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-    if {$sd && [info exists sd_y($net)]} {
-        via2 $x $sd_y($net)
-        reach sd $net $x
-    }
-    if {$gate && [info exists gate_y($net)]} {
-        via2 $x $gate_y($net)
-        reach gate $net $x
+    foreach bundle {sd gate} {
+        foreach key [array names ${bundle}_y *:$net] {
+            set y [set ${bundle}_y($key)]
+            if {$y > $y1 && $y < $y2} {
+                via2 $x $y
+                reach $bundle $key $x
+            }
+        }
     }
 }
 
@@ -202,8 +208,8 @@ box values 0 0 0 0
 # Input pair: alternating two-finger units with a dummy at each end. Every stripe and riser
 # of the pair and of the matched devices runs to the same depth, so both halves carry equal
 # wiring although their tracks differ.
-set stripe_floor [expr {$sd_y(XN) - 0.3}]
-set riser_top [expr {$gate_y(INN) + 0.3}]
+set stripe_floor [expr {$sd_y(1:XN) - 0.3}]
+set riser_top [expr {$gate_y(1:INN) + 0.3}]
 set pair_pitch 2.5
 for {set i 0} {$i < 16} {incr i} {
     set x [expr {($i - 7.5) * $pair_pitch}]
@@ -224,9 +230,9 @@ sky130::subconn_draw
 foreach x {-10.0 0.0 10.0} {
     box values [on_grid [expr {$x - 0.085}]]um 6.0um [on_grid [expr {$x + 0.085}]]um 6.17um
     sky130::mcon_draw
-    rect m1 [expr {$x - 0.115}] 6.0 [expr {$x + 0.115}] [expr {$gate_y(VSS) + 0.1}]
-    via1 $x $gate_y(VSS)
-    reach gate VSS $x
+    rect m1 [expr {$x - 0.115}] 6.0 [expr {$x + 0.115}] [expr {$gate_y(1:VSS) + 0.1}]
+    via1 $x $gate_y(1:VSS)
+    reach gate 1:VSS $x
 }
 
 # Both halves, drawn outwards from the pair; the left half mirrors the right
@@ -265,11 +271,44 @@ foreach side {1 -1} half {N P} {
     set half_end($half) [expr {$cursor + 1.5}]
 }
 
-set stripe_floor 0.0
-set riser_top 0.0
+set stripe_floor 1000.0
+set riser_top -1000.0
 
-# Replica bias on the right end
-set cursor $half_end(N)
+# Second row: phase buffers at the centre, so every phase line runs about equally far to
+# both halves, then the replica
+set row 2
+set row_base $row2_base
+set cursor -10.0
+tap p $cursor VSS
+set cursor [expr {$cursor + 1.0}]
+foreach {type w l nf gnet nets} {
+    sky130_fd_pr__nfet_01v8 0.42 0.15 1 PHA {VSS PHAN}
+    sky130_fd_pr__nfet_01v8 1 0.15 1 PHAN {VSS PHAB}
+    sky130_fd_pr__nfet_01v8 4 0.15 1 PHR {VSS PHRB}
+    sky130_fd_pr__nfet_01v8 2 0.15 1 PHRB {VSS PHRD}} {
+    set width [mos_width $type $w $l $nf]
+    mos $type $w $l $nf [expr {$cursor + $width / 2.0}] $gnet $nets
+    set cursor [expr {$cursor + $width + 0.8}]
+}
+tap p $cursor VSS
+set cursor [expr {$cursor + 2.0}]
+set well_start $cursor
+set cursor [expr {$cursor + 0.5}]
+foreach {type w l nf gnet nets} {
+    sky130_fd_pr__pfet_01v8 4 0.15 1 PHRB {PHRD VDD}
+    sky130_fd_pr__pfet_01v8 8 0.15 1 PHR {PHRB VDD}
+    sky130_fd_pr__pfet_01v8 2 0.15 1 PHAN {PHAB IBIAS}
+    sky130_fd_pr__pfet_01v8 0.84 0.15 1 PHA {PHAN VDD}} {
+    set width [mos_width $type $w $l $nf]
+    mos $type $w $l $nf [expr {$cursor + $width / 2.0}] $gnet $nets
+    set cursor [expr {$cursor + $width + 0.8}]
+}
+tap n [expr {$cursor + 0.2}] VDD 4.0
+set cursor [expr {$cursor + 0.9}]
+rect nwell [expr {$well_start - 0.4}] [expr {$row_base - 0.6}] $cursor [expr {$row_base + 9.0}]
+set buffer_end $cursor
+
+set cursor [expr {$cursor + 3.0}]
 tap p $cursor VSS
 set cursor [expr {$cursor + 1.0}]
 foreach {type w l nf gnet nets gap} {
@@ -283,44 +322,15 @@ foreach {type w l nf gnet nets gap} {
 tap p $cursor VSS
 set right_end [expr {$cursor + 1.0}]
 
-# Phase buffers on the left end
-set cursor $half_end(P)
-tap p [expr {-$cursor}] VSS
-set cursor [expr {$cursor + 1.0}]
-foreach {type w l nf gnet nets} {
-    sky130_fd_pr__nfet_01v8 4 0.15 1 PHR {VSS PHRB}
-    sky130_fd_pr__nfet_01v8 2 0.15 1 PHRB {VSS PHRD}
-    sky130_fd_pr__nfet_01v8 0.42 0.15 1 PHA {VSS PHAN}
-    sky130_fd_pr__nfet_01v8 1 0.15 1 PHAN {VSS PHAB}} {
-    set width [mos_width $type $w $l $nf]
-    mos $type $w $l $nf [expr {-($cursor + $width / 2.0)}] $gnet $nets
-    set cursor [expr {$cursor + $width + 0.8}]
+# Phase links up to the main row's gate tracks, near the centre
+set top_link [expr {$gate_y(1:PHRB) + 0.3}]
+foreach net {PHAB PHRD PHRB} x {-4.0 0.0 4.0} {
+    link $net $x [expr {$sd_y(2:$net) - 0.3}] $top_link
 }
-tap p [expr {-$cursor}] VSS
-set cursor [expr {$cursor + 2.0}]
-set well_start $cursor
-set cursor [expr {$cursor + 0.5}]
-foreach {type w l nf gnet nets} {
-    sky130_fd_pr__pfet_01v8 8 0.15 1 PHR {VDD PHRB}
-    sky130_fd_pr__pfet_01v8 4 0.15 1 PHRB {VDD PHRD}
-    sky130_fd_pr__pfet_01v8 0.84 0.15 1 PHA {VDD PHAN}
-    sky130_fd_pr__pfet_01v8 2 0.15 1 PHAN {IBIAS PHAB}} {
-    set width [mos_width $type $w $l $nf]
-    mos $type $w $l $nf [expr {-($cursor + $width / 2.0)}] $gnet $nets
-    set cursor [expr {$cursor + $width + 0.8}]
-}
-tap n [expr {-($cursor + 0.2)}] VDD 4.0
-set cursor [expr {$cursor + 0.9}]
-rect nwell [expr {-$cursor}] -0.6 [expr {-($well_start - 0.4)}] 9.0
-set left_end [expr {-($cursor + 1.0)}]
-
-# Phase links between the track rows on the left end
-set x [expr {$left_end - 1.0}]
-foreach net {PHRB PHRD PHAN PHAB} {
-    link $net $x [expr {$sd_y($net) - 0.3}] [expr {$gate_y($net) + 0.3}]
-    set x [expr {$x - 1.0}]
-}
-link VDD [expr {$right_end + 1.0}] [expr {$sd_y(VDD) - 0.3}] [expr {$gate_y(VDD) + 0.3}]
+link PHAN -11.5 [expr {$sd_y(2:PHAN) - 0.3}] [expr {$gate_y(2:PHAN) + 0.3}]
+link VDD [expr {$right_end + 1.0}] [expr {$sd_y(2:VDD) - 0.3}] [expr {$sd_y(1:VDD) + 0.3}]
+set row 1
+set row_base 0.0
 
 # MIM block above the gate tracks
 set mim_bottom 24.0
@@ -406,14 +416,14 @@ set stack_low [expr {$bus_a - 2.0}]
 # Source nodes leave the pair on one shared track row, so both halves see the same wiring
 foreach side {-1 1} half {P N} {
     set x [expr {$side * ($pair_edge + 1.3)}]
-    rect m3 [expr {$x - 0.2}] [expr {$sd_y(S${half}_OUT) - 0.3}] [expr {$x + 0.2}] [expr {$sd_y(S$half) + 0.3}]
-    via2 $x $sd_y(S$half)
-    via2 $x $sd_y(S${half}_OUT)
-    reach sd S$half $x
-    reach sd S${half}_OUT $x
+    rect m3 [expr {$x - 0.2}] [expr {$sd_y(1:S${half}_OUT) - 0.3}] [expr {$x + 0.2}] [expr {$sd_y(1:S$half) + 0.3}]
+    via2 $x $sd_y(1:S$half)
+    via2 $x $sd_y(1:S${half}_OUT)
+    reach sd 1:S$half $x
+    reach sd 1:S${half}_OUT $x
 }
-link SP_OUT $sp_x [expr {$sd_y(SP_OUT) - 0.3}] $stack_low
-link SN_OUT $sn_x [expr {$sd_y(SN_OUT) - 0.3}] $stack_low
+link SP_OUT $sp_x [expr {$sd_y(1:SP_OUT) - 0.3}] $stack_low
+link SN_OUT $sn_x [expr {$sd_y(1:SN_OUT) - 0.3}] $stack_low
 
 # Load capacitors on both sides of the array, bottom plates joined to it
 set corridor [expr {$mim_bottom - 2.0}]
@@ -443,7 +453,7 @@ foreach side {-1 1} half {P N} {
     set xl [expr {$side * $out_link}]
     rect m4 [expr {min($xl, $xo) - 0.4}] [expr {$corridor - 0.5}] [expr {max($xl, $xo) + 0.4}] [expr {$corridor + 0.5}]
     stack43 $xl $corridor
-    link OUT$half $xl [expr {$sd_y(OUT$half) - 0.3}] [expr {$corridor + 0.2}]
+    link OUT$half $xl [expr {$sd_y(1:OUT$half) - 0.3}] [expr {$corridor + 0.2}]
 }
 
 # Decoupling above the array: five columns on VB, one on IBIAS
@@ -477,16 +487,16 @@ rect m5 [expr {$vb_x - 0.8}] [expr {$mim_bottom - 3.6}] [expr {$vb_x + 0.8}] [ex
 rect m5 [expr {$ib_x - 0.8}] [expr {$mim_bottom - 3.6}] [expr {$ib_x + 0.8}] [expr {$ib_bus + 0.8}]
 stack53 $vb_x [expr {$mim_bottom - 2.5}]
 stack53 $ib_x [expr {$mim_bottom - 2.5}]
-link VB $vb_x [expr {$sd_y(VB) - 0.3}] [expr {$mim_bottom - 4.5}]
-link IBIAS $ib_x [expr {$sd_y(IBIAS) - 0.3}] [expr {$mim_bottom - 4.5}]
+link VB $vb_x [expr {$sd_y(2:VB) - 0.3}] [expr {$mim_bottom - 4.5}]
+link IBIAS $ib_x [expr {$sd_y(2:IBIAS) - 0.3}] [expr {$mim_bottom - 4.5}]
 
 # One metal 3 sheet joins every bottom plate to VSS
 set dec_top [expr {$dec_base + $dec_pitch_y + [lindex $dec_m3 3]}]
 rect m3 [expr {-$array_edge}] $mim_bottom $array_edge $dec_top
 foreach x {-30.0 30.0} {
-    link VSS $x [expr {$sd_y(VSS) - 0.3}] [expr {$mim_bottom + 0.5}]
-    via2 $x $sd_y(VSS_SHIELD)
-    reach sd VSS_SHIELD $x
+    link VSS $x [expr {$sd_y(2:VSS) - 0.3}] [expr {$mim_bottom + 0.5}]
+    via2 $x $sd_y(1:VSS_SHIELD)
+    reach sd 1:VSS_SHIELD $x
 }
 
 # Tracks
@@ -498,19 +508,19 @@ foreach key [array names span] {
 }
 
 # Ports and inner net names on the tracks
-proc pin {net bundle {port 1}} {
+proc pin {net row bundle {port 1}} {
     global span sd_y gate_y
-    lassign $span($bundle,$net) x1 x2
-    if {$bundle eq "sd"} { set y $sd_y($net) } else { set y $gate_y($net) }
+    lassign $span($bundle,$row:$net) x1 x2
+    set y [set ${bundle}_y($row:$net)]
     box values [on_grid [expr {$x1 - 0.2}]]um [on_grid [expr {$y - 0.2}]]um [on_grid [expr {$x1 + 0.2}]]um [on_grid [expr {$y + 0.2}]]um
     label $net c m2
     if {$port} { port make }
 }
-foreach {net bundle} {INP gate INN gate OUTP sd OUTN sd VB sd IBIAS sd PHR gate PHA gate VDD sd VSS sd} {
-    pin $net $bundle
+foreach {net row bundle} {INP 1 gate INN 1 gate OUTP 1 sd OUTN 1 sd VB 2 sd IBIAS 2 sd PHR 2 gate PHA 2 gate VDD 1 sd VSS 1 sd} {
+    pin $net $row $bundle
 }
-foreach {net bundle} {SP sd SN sd XP sd XN sd} {
-    pin $net $bundle 0
+foreach {net row bundle} {SP 1 sd SN 1 sd XP 1 sd XN 1 sd} {
+    pin $net $row $bundle 0
 }
 
 select top cell
