@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/viodeg.toml
 
@@ -24,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch
 	    -o $(CURDIR)/build/netlist $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# drawn amplifier, from its Magic script
+# draw the amplifier's layout with Magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: build/layout/cdl_amp.gds
@@ -37,7 +38,7 @@ build/layout/cdl_amp.gds: layout/cdl_amp.tcl
 	    || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for cdl_amp"; tail -20 build/layout/magic.log; exit 1; }
 
-# layout picture for the docs
+# plot the layout for the docs
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/cdl_amp.gds doc/figures/cdl_amp_layout.png
 

@@ -53,6 +53,26 @@ In the CI run of 2026-12-20 (``make test`` in a fresh clone, with the core count
 ``signoff``), the rows took 161 s and the fault 79 s of wall time. The mismatch rows run
 16 hd samples and 30 offset samples at tt.
 
+Drawn amplifier
+---------------
+
+The drawn amplifier has its own configuration, ``signoff/cdl_amp.toml``, with one bench,
+``benches/amp.sp``, on the extracted amplifier alone. The amplifier is driven through the
+sampler's ten 9.8 x 9.8 um MIM units per side, whose bottom plates follow a 100 ohm source
+with 200 ps edges and whose top plates are tied to VB through the sampler's top-plate
+switch while PH1E is high, and it is loaded with the next stage's input network. The input
+alternates +-0.22 V after one conversion at zero, which gives about 1 Vpp-diff of residue.
+``settle_mv`` is the largest distance of the residue at 46.0 ns from its value at 46.9 ns,
+through the same measurement as the stage bench (``python/post_amp.py``).
+
+The configuration holds the amplifier alone, so IBIAS is fed by an ideal current source
+at the bias DAC's output for the stored code of each corner (29, 49 and 16). The DAC's
+output was taken from a DC operating point of the ``bias_dac`` and ``cdl_amp`` schematics
+at each corner: 14.15 uA at tt, 15.71 uA at ss_cold and 14.06 uA at ff_hot.
+
+One ``amp`` run (450 ns) takes about 20 s of CPU time at tt, and ``signoff extract
+signoff/cdl_amp.toml cdl_amp`` about 4 s.
+
 Numerical floor
 ---------------
 

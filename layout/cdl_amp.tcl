@@ -1,13 +1,13 @@
 # Residue amplifier layout
 
 # C_L MIM side in um, the knob that re-centres the extracted gain
-set cl_side 8.51
+set cl_side 7.55
 
 set grid 0.005
 set unit_deg 17.97
 set unit_dec 22.21
 
-# Convert and snap to the manufacturing grid
+# Snap to the manufacturing grid
 proc on_grid {value} {
     global grid
     return [format %.3f [expr {round($value / $grid) * $grid}]]
@@ -116,7 +116,7 @@ proc device_cell {type w l nf} {
     return $name
 }
 
-# Place a device with its diffusion bottom on y = 0; nets name the contacts left to right
+# Place a device with its diffusion bottom on the row base; nets name the contacts left to right
 proc mos {type w l nf x gnet nets} {
     global cells sd_y gate_y stripe_floor riser_top row row_base
     set name [device_cell $type $w $l $nf]
@@ -151,7 +151,7 @@ proc mos {type w l nf x gnet nets} {
     reach gate $row:$gnet $rx
 }
 
-# Width of a device's diffusion
+# Return a device's diffusion width
 proc mos_width {type w l nf} {
     global cells
     set name [device_cell $type $w $l $nf]
@@ -159,7 +159,7 @@ proc mos_width {type w l nf} {
     return [expr {-2.0 * $first + 0.29}]
 }
 
-# Substrate or well tap column, taken down to its track
+# Draw a substrate or well tap column and take it down to its track
 proc tap {kind x net {height 2.0}} {
     global sd_y row row_base
     set x [on_grid $x]
@@ -187,7 +187,7 @@ proc tap {kind x net {height 2.0}} {
     reach sd $row:$net $x
 }
 
-# Vertical metal 3 link, with a via on every track of its net that it crosses
+# Draw a vertical metal 3 link, with a via on every track of its net that it crosses
 proc link {net x y1 y2} {
     global sd_y gate_y
     rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
@@ -205,9 +205,9 @@ proc link {net x y1 y2} {
 load cdl_amp
 box values 0 0 0 0
 
-# Input pair: alternating two-finger units with a dummy at each end. Every stripe and riser
-# of the pair and of the matched devices runs to the same depth, so both halves carry equal
-# wiring although their tracks differ.
+# Place the input pair as alternating two-finger units with a dummy at each end. Every
+# stripe and riser of the pair and of the matched devices runs to the same depth, so both
+# halves carry equal wiring although their tracks differ.
 set stripe_floor [expr {$sd_y(1:XN) - 0.3}]
 set riser_top [expr {$gate_y(1:INN) + 0.3}]
 set pair_pitch 2.5
@@ -224,7 +224,7 @@ foreach side {-1 1} {
 }
 set pair_edge [expr {8.5 * $pair_pitch + 0.935}]
 
-# Substrate tap strip above the pair, taken to VSS between units
+# Tap the substrate over the pair, tied to VSS between units
 box values [on_grid [expr {-$pair_edge}]]um 6.0um [on_grid $pair_edge]um 6.17um
 sky130::subconn_draw
 foreach x {-10.0 0.0 10.0} {
@@ -235,7 +235,7 @@ foreach x {-10.0 0.0 10.0} {
     reach gate 1:VSS $x
 }
 
-# Both halves, drawn outwards from the pair; the left half mirrors the right
+# Draw both halves outwards from the pair, the left half mirroring the right
 foreach side {1 -1} half {N P} {
     set cursor [expr {$pair_edge + 0.8}]
     tap p [expr {$side * $cursor}] VSS
@@ -253,7 +253,7 @@ foreach side {1 -1} half {N P} {
     tap p [expr {$side * $cursor}] VSS
     set cursor [expr {$cursor + 2.0}]
 
-    # Output resets in their own well
+    # Put the output resets in their own well
     set well_start $cursor
     set cursor [expr {$cursor + 0.5}]
     set nets [list OUT$half VDD]
@@ -274,8 +274,8 @@ foreach side {1 -1} half {N P} {
 set stripe_floor 1000.0
 set riser_top -1000.0
 
-# Second row: phase buffers at the centre, so every phase line runs about equally far to
-# both halves, then the replica
+# Place the phase buffers at the centre of the second row, so every phase line runs about
+# equally far to both halves, then the replica
 set row 2
 set row_base $row2_base
 set cursor -10.0
@@ -322,7 +322,7 @@ foreach {type w l nf gnet nets gap} {
 tap p $cursor VSS
 set right_end [expr {$cursor + 1.0}]
 
-# Phase links up to the main row's gate tracks, near the centre
+# Link the phases up to the main row's gate tracks near the centre
 set top_link [expr {$gate_y(1:PHRB) + 0.3}]
 foreach net {PHAB PHRD PHRB} x {-4.0 0.0 4.0} {
     link $net $x [expr {$sd_y(2:$net) - 0.3}] $top_link
@@ -332,7 +332,7 @@ link VDD [expr {$right_end + 1.0}] [expr {$sd_y(2:VDD) - 0.3}] [expr {$sd_y(1:VD
 set row 1
 set row_base 0.0
 
-# MIM block above the gate tracks
+# Build the MIM block above the gate tracks
 set mim_bottom 24.0
 proc mim_cell {name side} {
     global cells
@@ -358,7 +358,7 @@ mim_cell mim_deg $unit_deg
 mim_cell mim_dec $unit_dec
 mim_cell mim_load $cl_side
 
-# Degeneration arrays: columns alternate ABBABAAB inside a ring of dummies
+# Interleave the degeneration arrays by column (ABBABAAB) inside a ring of dummies
 set pattern {D A B B A B A A B D}
 set col_pitch 21.0
 set row_pitch 20.0
@@ -391,7 +391,7 @@ for {set col 0} {$col < 10} {incr col} {
     }
     set y1 [expr {[deg_y 1] + $py1}]
     if {$kind eq "A" || $kind eq "B"} {
-        # Equal stubs for both nets, each passing under the other's bus
+        # Give both nets equal stubs, each passing under the other's bus
         rect m4 [expr {$xp - 1.0}] [expr {$bus_a - 0.8}] [expr {$xp + 1.0}] $y1
         if {$kind eq "A"} { via4 $xp $bus_a } else { via4 $xp $bus_b }
     }
@@ -399,7 +399,7 @@ for {set col 0} {$col < 10} {incr col} {
 set array_edge [expr {4.5 * $col_pitch + [lindex $deg_m3 2]}]
 set array_top [expr {[deg_y 4] + [lindex $deg_m3 3]}]
 
-# Source buses out to the array's sides and down to the source tracks
+# Run the source buses out to the array's sides and down to the source tracks
 set sp_x [expr {-($array_edge + 3.5)}]
 set sn_x [expr {$array_edge + 3.5}]
 set a_end [expr {(7 - 4.5) * $col_pitch + $plate_center}]
@@ -413,7 +413,8 @@ stack53 $sp_x $bus_a
 stack53 $sn_x $bus_a
 set stack_low [expr {$bus_a - 2.0}]
 
-# Source nodes leave the pair on one shared track row, so both halves see the same wiring
+# Move the source nodes to one shared track row at the pair's edges, so both halves see
+# the same wiring
 foreach side {-1 1} half {P N} {
     set x [expr {$side * ($pair_edge + 1.3)}]
     rect m3 [expr {$x - 0.2}] [expr {$sd_y(1:S${half}_OUT) - 0.3}] [expr {$x + 0.2}] [expr {$sd_y(1:S$half) + 0.3}]
@@ -425,7 +426,7 @@ foreach side {-1 1} half {P N} {
 link SP_OUT $sp_x [expr {$sd_y(1:SP_OUT) - 0.3}] $stack_low
 link SN_OUT $sn_x [expr {$sd_y(1:SN_OUT) - 0.3}] $stack_low
 
-# Load capacitors on both sides of the array, bottom plates joined to it
+# Place the load capacitors on both sides of the array, bottom plates joined to it
 set corridor [expr {$mim_bottom - 2.0}]
 set out_link 34.0
 lassign $cells(mim_load) load_m3 load_plate
@@ -456,7 +457,7 @@ foreach side {-1 1} half {P N} {
     link OUT$half $xl [expr {$sd_y(1:OUT$half) - 0.3}] [expr {$corridor + 0.2}]
 }
 
-# Decoupling above the array: five columns on VB, one on IBIAS
+# Decouple VB with five columns above the array and IBIAS with one
 lassign $cells(mim_dec) dec_m3 dec_plate
 lassign $dec_plate dx1 dy1 dx2 dy2
 set dec_pitch_x 25.0
@@ -490,7 +491,7 @@ stack53 $ib_x [expr {$mim_bottom - 2.5}]
 link VB $vb_x [expr {$sd_y(2:VB) - 0.3}] [expr {$mim_bottom - 4.5}]
 link IBIAS $ib_x [expr {$sd_y(2:IBIAS) - 0.3}] [expr {$mim_bottom - 4.5}]
 
-# One metal 3 sheet joins every bottom plate to VSS
+# Join every bottom plate to VSS through one metal 3 sheet
 set dec_top [expr {$dec_base + $dec_pitch_y + [lindex $dec_m3 3]}]
 rect m3 [expr {-$array_edge}] $mim_bottom $array_edge $dec_top
 foreach x {-30.0 30.0} {
@@ -499,7 +500,7 @@ foreach x {-30.0 30.0} {
     reach sd 1:VSS_SHIELD $x
 }
 
-# Tracks
+# Draw the tracks
 foreach key [array names span] {
     lassign [split $key ,] bundle net
     lassign $span($key) x1 x2
@@ -507,7 +508,7 @@ foreach key [array names span] {
     rect m2 [expr {$x1 - 0.3}] [expr {$y - $track_width / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $track_width / 2.0}]
 }
 
-# Ports and inner net names on the tracks
+# Label the ports and the inner nets on their tracks
 proc pin {net row bundle {port 1}} {
     global span sd_y gate_y
     lassign $span($bundle,$row:$net) x1 x2

@@ -24,7 +24,8 @@ VINP/VINN --+--> [ sampler + MIM DAC ] --TOPP/TOPN--> [ cdl_amp ] --> RESP/RESN 
 
 Every figure below comes from schematic transistors with estimated wire loads, in the
 `signoff run signoff/viodeg.toml` of 2026-12-20 (the CI run, `make test`) unless the
-row names a make target. No layout is drawn yet, so no figure is extracted. The worst
+row names a make target. That run predates the amplifier's layout, so no figure in it is
+extracted (see Layout). The worst
 corner is given; tt is 1.8 V and 27 C, ss_cold is ss at 1.71 V and 0 C with high R and C,
 ff_hot is ff at 1.89 V and 70 C with low R and C.
 
@@ -95,8 +96,9 @@ resolved by then gives D = 0, and a later decision does not reach HIGH, LOW or t
 
 ## Use
 
-You need ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy (and
-matplotlib for the plots), and `signoff`, the project's sign-off tool, which judges every
+You need ngspice, xschem, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy
+(and matplotlib for the plots, KLayout's Python module in `$PYTHON_EXE` for the layout
+picture), and `signoff`, the project's sign-off tool, which judges every
 row of the specification from the project's benches. Its last line decides: only
 `SIGNOFF PASS` is signed off.
 
@@ -110,6 +112,8 @@ row of the specification from the project's benches. Its last line decides: only
 | `make corners-extra` | untrimmed gain at 0 C and 70 C at every corner, `results/corners_extra.txt` |
 | `make floor` | the hd bench at a tenfold tighter tolerance |
 | `make schematics` | the leaf schematics, again from their drawing scripts |
+| `make layout` | the amplifier's layout from `layout/cdl_amp.tcl`, in `build/layout/` |
+| `make layout-png` | the layout picture, `doc/figures/cdl_amp_layout.png` |
 
 `.ci/run` installs what is missing and runs `make test`.
 
@@ -119,6 +123,7 @@ row of the specification from the project's benches. Its last line decides: only
 |---|---|
 | `xschem/` | leaf cells: `sampler`, `strongarm`, `threshold_ladder`, `cdl_amp`, `bias_dac` |
 | `xschem/draw/` | the scripts that place each leaf schematic from its size table |
+| `layout/` | the amplifier's Magic script and the script of its picture |
 | `spice/viodeg.spice` | the stage, which instantiates the leaves |
 | `benches/` | ngspice testbenches; `benches/lib/` holds the phases, supplies and the next stage's input network |
 | `python/` | measurement code (spectra, gain fit, reconstruction, settling), the bias code search and the sweeps |
