@@ -70,8 +70,8 @@ at the bias DAC's output for the stored code of each corner (29, 49 and 16). The
 output was taken from a DC operating point of the ``bias_dac`` and ``cdl_amp`` schematics
 at each corner: 14.15 uA at tt, 15.71 uA at ss_cold and 14.06 uA at ff_hot.
 
-One ``amp`` run (450 ns) takes about 20 s of CPU time at tt, and ``signoff extract
-signoff/cdl_amp.toml cdl_amp`` about 4 s.
+One ``amp`` run (450 ns) takes about 15 s of CPU time at tt, and ``signoff extract
+signoff/cdl_amp.toml cdl_amp`` about 4.5 s.
 
 Numerical floor
 ---------------

@@ -111,6 +111,31 @@ Unequal wiring of the two halves
    leave the pair on a shared track row. The halves now differ by 0.8 fF on the outputs
    and 2.5 fF on the source nodes (of about 8.4 pF), and the cascode sources match.
 
+Phase lines across the whole row
+   With the phase buffers at one end of the device row, the phase lines ran the full width
+   next to each other, and PHRB, PHRD and PHAB carried 35, 28 and 27 fF of wiring (PHRD
+   drives only about 15 fF of gates). The buffers and the replica now sit in a second row
+   at the centre, with an empty track between phase lines, and the wiring fell to 30, 17
+   and 20 fF.
+
+Extracted gain below the window
+   On the extracted amplifier with the 8.51 um load MIM, the gain at code 32 was 1.730 at
+   ss_cold, below the 1.75 limit, with 1.828 at tt and 1.922 at ff_hot. The outputs carry
+   about 46 fF of wiring, where the schematic had estimated 15 fF. A load MIM side of
+   8.23 um raised ss_cold by only 0.8%, so the side was set to 7.55 um from that slope,
+   which gives 1.776, 1.878 and 1.974 (1.5% and 1.3% from the limits). The input-referred
+   noise at ff_hot stays at 192 uVrms.
+
+Second harmonic of the extracted amplifier (open)
+   HD2 at code 32 is -68 to -69 dBc at every corner on the extracted amplifier, against
+   -88.5 dBc at tt on the schematic. The halves' extracted capacitances differ by under
+   1 fF on the outputs and about 2 fF on the source nodes. On copies of the tt gain run
+   with the first layout, removing every extracted capacitor of the amplifier gave
+   -85 dBc, making every capacitor equal between the halves still gave -70.7 dBc, and
+   keeping only the capacitors of the phase nets gave -71.6 dBc. With the present layout,
+   removing the capacitors of PHRB, PHRD or PHAB alone leaves -68 dBc. The cause is not
+   found yet.
+
 Comparators, ladder and bias DAC
 --------------------------------
 

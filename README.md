@@ -62,6 +62,31 @@ Outside the specified input common mode of 0.9 V within 20 mV, HD3 at the tt cod
 -58.0 dBc at 0.80 V and -63.1 dBc at 1.00 V (`make cm-sweep`, `results/cm_sweep_tt.csv`).
 At 0.88 V and 0.92 V it is -72.8 and -75.8 dBc.
 
+## Layout
+
+The residue amplifier is drawn by `layout/cdl_amp.tcl` (`make layout`) with Magic's SKY130
+device generators. It measures 254.5 x 221.6 um (56,381 um2) and passes the kit's KLayout
+DRC, Magic's full rules and LVS in `signoff run signoff/cdl_amp.toml`. The input pair is
+interdigitated in two-finger units with a dummy at each end, and the two degeneration
+arrays (12 units of 17.97 um a side) are interleaved by column in common centroid inside a
+ring of dummy MIM units. The matched devices and their wiring are mirror images about the
+pair's centre, and the phase buffers and the replica sit in a second row below. The load
+MIM side, 7.55 um, is set at the top of the script and re-centres the gain after
+extraction.
+
+![Layout of the residue amplifier](doc/figures/cdl_amp_layout.png)
+
+| Figure (extracted amplifier) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Residue settling, amplifier alone (`amp` bench) | at most 1 mV | 0.0104 mV | 0.0143 mV | 0.156 mV |
+| Gain at code 32 (`gain` bench, stage configuration) | 1.75 to 2.0 | 1.878 | 1.776 | 1.974 |
+| HD2 at code 32 (`gain` bench) | | -68.5 dBc | -68.3 dBc | -69.1 dBc |
+
+The gain at 0 C and 70 C ranges from 1.776 (ss_cold) to 1.974 (ff_hot). The stored codes
+in `trim/codes.spice` were searched on the schematic and have not been searched again on
+the extracted amplifier, and HD2 on the extracted amplifier is open (see the design
+failures).
+
 ## Pins
 
 | Pin | Direction | Function |
