@@ -204,6 +204,7 @@ proc link {net x y1 y2} {
 
 load cdl_amp
 box values 0 0 0 0
+puts "cdl_amp: main row"
 
 # Place the input pair as alternating two-finger units with a dummy at each end. Every
 # stripe and riser of the pair and of the matched devices runs to the same depth, so both
@@ -276,6 +277,7 @@ set riser_top -1000.0
 
 # Place the phase buffers at the centre of the second row, so every phase line runs about
 # equally far to both halves, then the replica
+puts "cdl_amp: second row"
 set row 2
 set row_base $row2_base
 set cursor -10.0
@@ -333,6 +335,7 @@ set row 1
 set row_base 0.0
 
 # Build the MIM block above the gate tracks
+puts "cdl_amp: MIM block, load side $cl_side um"
 set mim_bottom 24.0
 proc mim_cell {name side} {
     global cells
@@ -501,6 +504,7 @@ foreach x {-30.0 30.0} {
 }
 
 # Draw the tracks
+puts "cdl_amp: tracks and labels"
 foreach key [array names span] {
     lassign [split $key ,] bundle net
     lassign $span($key) x1 x2
@@ -525,7 +529,7 @@ foreach {net row bundle} {SP 1 sd SN 1 sd XP 1 sd XN 1 sd} {
 }
 
 select top cell
-puts "cdl_amp: [bbox_um]"
+puts "cdl_amp: bounding box [bbox_um] um"
 save cdl_amp
 writeall force
 gds write cdl_amp.gds
