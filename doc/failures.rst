@@ -133,7 +133,12 @@ Second harmonic of the extracted amplifier (open)
    with the first layout, removing every extracted capacitor of the amplifier gave
    -85 dBc, making every capacitor equal between the halves still gave -70.7 dBc, and
    keeping only the capacitors of the phase nets gave -71.6 dBc. With the present layout,
-   removing the capacitors of PHRB, PHRD or PHAB alone leaves -68 dBc. The cause is not
+   removing the capacitors of PHRB, PHRD or PHAB alone leaves -68 dBc. With no extracted
+   capacitor but a lumped one on PHAB (the cascode gates, driven from the IBIAS level
+   through XMB4), HD2 is -78.2, -73.2 and -70.5 dBc for 10, 20 and 30 fF, while 30 fF on
+   PHRB and PHRD or on PHAN leaves -86 dBc, and moving the PHR fall 150 or 300 ps earlier
+   changes nothing. The amplifier's halves are equal in these runs, so the loading exposes
+   an asymmetry outside them, most likely through the end of integration. The cause is not
    found yet.
 
 Comparators, ladder and bias DAC
