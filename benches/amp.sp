@@ -8,9 +8,9 @@
 
 vvdd vdd 0 {vdd}
 
-* Bias current: the bias DAC's output at each corner's stored code (29, 49, 16), taken from
-* a DC operating point of the bias_dac and cdl_amp schematics at that corner, because this
-* configuration holds the amplifier alone.
+* Feed IBIAS with the bias DAC's output at each corner's stored code (29, 49, 16), taken
+* from a DC operating point of the bias_dac and cdl_amp schematics at that corner, because
+* this configuration holds the amplifier alone.
 .param ibias_dc={corner_id == 0 ? 14.15u : (corner_id == 1 ? 15.71u : 14.06u)}
 iibias vdd ibias {ibias_dc}
 
@@ -18,7 +18,7 @@ xphases ph1 ph1e phr ph2 pha phn phne 0 phases
 xamp topp topn resp resn vb ibias phr pha vdd 0 cdl_amp
 xload resp resn phn phne vdd 0 next_stage
 
-* Sampling capacitors as in the sampler, 10 units of 9.8 x 9.8 um a side
+* Sample on capacitors as in the sampler, 10 units of 9.8 x 9.8 um a side
 xcp1 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
 xcp2 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
 xcp3 topp bp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
@@ -40,13 +40,15 @@ xcn8 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
 xcn9 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
 xcn10 topn bn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
 
-* Top plates tied to VB while PH1E is high, through the sampler's switch
+* Tie the top plates to VB while PH1E is high, through switches of the sampler's size that
+* PH1E drives directly (the sampler buffers it twice)
 xmbp topp ph1e vb 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xmbn topn ph1e vb 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
-* Bottom plates: the input while PH1 is high, shorted at vcm from its fall at 22.5 ns to its
-* rise at 47.5 ns, through 100 ohm with 200 ps edges. The input alternates +-level
-* after one conversion at zero, so the residue swings across its full range (about 1 Vpp-diff).
+* Drive the bottom plates with the input while PH1 is high and short them at vcm from its
+* fall at 22.5 ns to its rise at 47.5 ns, through 100 ohm with 200 ps edges. The input
+* alternates +-level after one conversion at zero, so the residue swings across its full
+* range (about 1 Vpp-diff).
 vbp bp_src 0 PWL(
 + 0 {vcm} 22.5n {vcm+(0)/2} 22.7n {vcm+(0)/2} 47.5n {vcm+(0)/2}
 + 47.7n {vcm+(level)/2} 72.5n {vcm+(level)/2} 72.7n {vcm+(0)/2} 97.5n {vcm+(0)/2}
@@ -79,7 +81,7 @@ save v(resp) v(resn)
 tran 0.05n 450n
 let vdiff_res = v(resp) - v(resn)
 
-* Residue 22 ns after the resets release (23.8 ns) and at the end of the hold
+* Sample the residue 22 ns after the resets release (23.8 ns) and at the end of the hold
 let count = 8
 let early_at = vector(8)
 let final_at = vector(8)

@@ -59,8 +59,8 @@ Drawn amplifier
 The drawn amplifier has its own configuration, ``signoff/cdl_amp.toml``, with one bench,
 ``benches/amp.sp``, on the extracted amplifier alone. The amplifier is driven through the
 sampler's ten 9.8 x 9.8 um MIM units per side, whose bottom plates follow a 100 ohm source
-with 200 ps edges and whose top plates are tied to VB through the sampler's top-plate
-switch while PH1E is high, and it is loaded with the next stage's input network. The input
+with 200 ps edges and whose top plates are tied to VB while PH1E is high through switches
+of the sampler's size, and it is loaded with the next stage's input network. The input
 alternates +-0.22 V after one conversion at zero, which gives about 1 Vpp-diff of residue.
 ``settle_mv`` is the largest distance of the residue at 46.0 ns from its value at 46.9 ns,
 through the same measurement as the stage bench (``python/post_amp.py``).
