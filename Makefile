@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/viodeg.toml
 
@@ -12,7 +13,7 @@ export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist test pytest signoff pending sim trim sweep cm-sweep corners-extra crossed floor clean
+.PHONY: all deps netlist layout layout-png test pytest signoff pending sim trim sweep cm-sweep corners-extra crossed floor clean
 
 all: netlist
 
@@ -31,21 +32,41 @@ build/netlist/%.spice: xschem/%.sch
 	    -o $(CURDIR)/build/netlist $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# draw the amplifier's layout with Magic
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/cdl_amp.gds
+
+build/layout/cdl_amp.gds: layout/cdl_amp.tcl
+	@mkdir -p build/layout
+	@echo "layout cdl_amp"
+	@rm -f build/layout/*.mag build/layout/*.gds
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cdl_amp.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for cdl_amp"; tail -20 build/layout/magic.log; exit 1; }
+
+# plot the layout for the docs
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/cdl_amp.gds doc/figures/cdl_amp_layout.png
+
 # measurement code tests
 pytest: deps
 	@echo "pytest: measurement code"
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off, then the open items
-signoff: netlist
-	@status=0; signoff run $(CONFIG) || status=$$?; \
-	  $(MAKE) --no-print-directory pending; exit $$status
+signoff: netlist layout
+	@status=0; \
+	  signoff run signoff/cdl_amp.toml || status=$$?; \
+	  signoff run $(CONFIG) || status=$$?; \
+	  echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending; \
+	  exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-test: deps netlist pytest signoff
+test: deps netlist layout pytest signoff
 
 # stage ramp at typical, with its plot
 sim: deps netlist

@@ -59,6 +59,26 @@ samples at ss_cold (``signoff sim signoff/viodeg.toml offset --corner ss_cold -j
 3 min 25 s of wall time and 527 s of CPU time, about 18 s a sample, while other simulations
 shared the machine.
 
+Drawn amplifier
+---------------
+
+The drawn amplifier has its own configuration, ``signoff/cdl_amp.toml``, with one bench,
+``benches/amp.sp``, on the extracted amplifier alone. The amplifier is driven through the
+sampler's ten 9.8 x 9.8 um MIM units per side, whose bottom plates follow a 100 ohm source
+with 200 ps edges and whose top plates are tied to VB while PH1E is high through switches
+of the sampler's size, and it is loaded with the next stage's input network. The input
+alternates +-0.22 V after one conversion at zero, which gives about 1 Vpp-diff of residue.
+``settle_mv`` is the largest distance of the residue at 46.0 ns from its value at 46.9 ns,
+through the same measurement as the stage bench (``python/post_amp.py``).
+
+The configuration holds the amplifier alone, so IBIAS is fed by an ideal current source
+at the bias DAC's output for the stored code of each corner (29, 49 and 16). The DAC's
+output was taken from a DC operating point of the ``bias_dac`` and ``cdl_amp`` schematics
+at each corner: 14.15 uA at tt, 15.71 uA at ss_cold and 14.06 uA at ff_hot.
+
+One ``amp`` run (450 ns) takes about 15 s of CPU time at tt, and ``signoff extract
+signoff/cdl_amp.toml cdl_amp`` about 4.5 s.
+
 Numerical floor
 ---------------
 

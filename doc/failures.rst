@@ -75,6 +75,72 @@ Sequential switch-off
    Switching the input NMOS and PMOS off one after the other moved the bottom-plate common
    mode by -12 to -18 mV, with 6 mV depending on the signal. It was dropped.
 
+Amplifier layout
+----------------
+
+These were met while the amplifier was drawn (``layout/cdl_amp.tcl``). DRC is the kit's
+KLayout deck with Magic's full rules, and the capacitances are from Magic's extraction.
+
+Output shorted to ground
+   The load capacitors overlapped the degeneration array's metal 3 by 0.5 um so that their
+   bottom plates joined it, and the top plate of the right one then touched the metal 4
+   strip over a dummy unit's bottom-plate contact. LVS reported OUTN shorted to VSS. The
+   load capacitors now stand 2 um from the array, joined to it by a metal 3 strip.
+
+Stripes off their contacts
+   The finger pitch was taken from the outer edges of the contact row, so each source and
+   drain stripe landed 0.17 um per finger beside its contact. LVS still matched through the
+   overlaps, but DRC found 96 metal 1 width errors. The pitch is now taken between contact
+   centres.
+
+Vias on MIM top plates
+   A via4 placed on a top plate replaces the MIM contact under it in Magic, which left
+   slivers of MIM contact narrower than 0.32 um (via3.1). Every column of capacitors now
+   leaves through a metal 4 stub beyond its plate edge, and the vias sit on the stubs.
+
+Latch-up distance in the input pair
+   The centre of the 42 um input pair was more than 15 um from the nearest substrate tap
+   (LU.2). A tap strip now runs over the pair, tied to VSS between units.
+
+Unequal wiring of the two halves
+   With all tracks on one side of the devices, the stripes to the deeper of two tracks were
+   longer, and the cascode sources differed by 5.8 fF (XP 25.9 fF, XN 31.7 fF). Tracks and
+   links beside only one output added 2.7 fF to OUTN. Every stripe and riser of the matched
+   devices now runs to one depth, each node has a like neighbour on both sides, the outputs
+   reach their load capacitors through a corridor under the MIM block, and the source nodes
+   leave the pair on a shared track row. The halves now differ by 0.8 fF on the outputs
+   and 2.5 fF on the source nodes (of about 8.4 pF), and the cascode sources match.
+
+Phase lines across the whole row
+   With the phase buffers at one end of the device row, the phase lines ran the full width
+   next to each other, and PHRB, PHRD and PHAB carried 35, 28 and 27 fF of wiring (PHRD
+   drives only about 15 fF of gates). The buffers and the replica now sit in a second row
+   at the centre, with an empty track between phase lines, and the wiring fell to 30, 17
+   and 20 fF.
+
+Extracted gain below the window
+   On the extracted amplifier with the 8.51 um load MIM, the gain at code 32 was 1.730 at
+   ss_cold, below the 1.75 limit, with 1.828 at tt and 1.922 at ff_hot. The outputs carry
+   about 46 fF of wiring, where the schematic had estimated 15 fF. A load MIM side of
+   8.23 um raised ss_cold by only 0.8%, so the side was set to 7.55 um from that slope,
+   which gives 1.776, 1.878 and 1.974 (1.5% and 1.3% from the limits). The input-referred
+   noise at ff_hot stays at 192 uVrms.
+
+Second harmonic of the extracted amplifier (open)
+   HD2 at code 32 is -68 to -69 dBc at every corner on the extracted amplifier, against
+   -88.5 dBc at tt on the schematic. The halves' extracted capacitances differ by under
+   1 fF on the outputs and about 2 fF on the source nodes. On copies of the tt gain run
+   with the first layout, removing every extracted capacitor of the amplifier gave
+   -85 dBc, making every capacitor equal between the halves still gave -70.7 dBc, and
+   keeping only the capacitors of the phase nets gave -71.6 dBc. With the present layout,
+   removing the capacitors of PHRB, PHRD or PHAB alone leaves -68 dBc. With no extracted
+   capacitor but a lumped one on PHAB (the cascode gates, driven from the IBIAS level
+   through XMB4), HD2 is -78.2, -73.2 and -70.5 dBc for 10, 20 and 30 fF, while 30 fF on
+   PHRB and PHRD or on PHAN leaves -86 dBc, and moving the PHR fall 150 or 300 ps earlier
+   changes nothing. The amplifier's halves are equal in these runs, so the loading exposes
+   an asymmetry outside them, most likely through the end of integration. The cause is not
+   found yet.
+
 Comparators, ladder and bias DAC
 --------------------------------
 

@@ -34,18 +34,10 @@ C {devices/lab_pin.sym} -180 -530 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -220 -500 0 0 {name=l3 sig_type=std_logic lab=PHRB}
 C {devices/lab_pin.sym} -180 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {output reset: recharges the next-stage load in 1.1 ns} -60 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -420 0 0 {name=CLP model=cap_mim_m3_1 W=8.51 L=8.51 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -420 0 0 {name=CLP model=cap_mim_m3_1 W=7.55 L=7.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -450 0 0 {name=l5 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 200 -390 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {C_L 0.15 pF} 220 -430 0 0 0.25 0.25 {}
-C {devices/capa.sym} 400 -420 0 0 {name=CW1
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 -450 0 0 {name=l7 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 400 -390 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {output wire} 420 -430 0 0 0.25 0.25 {}
+T {C_L 0.12 pF} 220 -430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -420 0 0 {name=MLP
 W=10
 L=2
@@ -103,14 +95,6 @@ C {devices/lab_pin.sym} -180 -70 0 1 {name=l18 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} -220 -100 0 0 {name=l19 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} -180 -100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {input: IC about 0.3, L 0.5 for DIBL and gate area} -60 -120 0 0 0.25 0.25 {}
-C {devices/capa.sym} -350 -70 0 0 {name=CW3
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -350 -100 0 0 {name=l21 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} -350 -40 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {gate wire} -330 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=MSP
 W=4
 L=0.15
@@ -130,14 +114,6 @@ C {devices/lab_pin.sym} -180 130 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -220 100 0 0 {name=l25 sig_type=std_logic lab=PHRD}
 C {devices/lab_pin.sym} -180 100 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {source reset: 2 mV drop at I_B} -60 80 0 0 0.25 0.25 {}
-C {devices/capa.sym} 200 130 0 0 {name=CW5
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 100 0 0 {name=l27 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 200 160 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {source wire} 220 120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 320 0 0 {name=CDP1 model=cap_mim_m3_1 W=17.97 L=17.97 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 290 0 0 {name=l29 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} -200 350 0 0 {name=l30 sig_type=std_logic lab=VSS}
@@ -193,16 +169,9 @@ C {devices/lab_pin.sym} 1220 -470 0 1 {name=l53 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1220 -530 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=l55 sig_type=std_logic lab=PHRB}
 C {devices/lab_pin.sym} 1220 -500 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=CLN model=cap_mim_m3_1 W=8.51 L=8.51 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=CLN model=cap_mim_m3_1 W=7.55 L=7.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -450 0 0 {name=l57 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1600 -390 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1800 -420 0 0 {name=CW2
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -450 0 0 {name=l59 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1800 -390 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -420 0 0 {name=MLN
 W=10
 L=2
@@ -257,13 +226,6 @@ C {devices/lab_pin.sym} 1220 -130 0 1 {name=l69 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l70 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l71 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1050 -70 0 0 {name=CW4
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1050 -100 0 0 {name=l73 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1050 -40 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MSN
 W=4
 L=0.15
@@ -282,13 +244,6 @@ C {devices/lab_pin.sym} 1220 70 0 1 {name=l75 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l77 sig_type=std_logic lab=PHRD}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1600 130 0 0 {name=CW6
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 100 0 0 {name=l79 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1600 160 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 320 0 0 {name=CDN1 model=cap_mim_m3_1 W=17.97 L=17.97 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 290 0 0 {name=l81 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 1200 350 0 0 {name=l82 sig_type=std_logic lab=VSS}
@@ -389,14 +344,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 700 0 0 {name=CB model=cap_mim_m3_1 W=22.2
 C {devices/lab_pin.sym} 900 670 0 0 {name=l117 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 900 730 0 0 {name=l118 sig_type=std_logic lab=VSS}
 T {VB decoupling 10 pF} 920 690 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1100 700 0 0 {name=CW7
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 670 0 0 {name=l119 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 1100 730 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {VB wire} 1120 690 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 950 0 0 {name=CC model=cap_mim_m3_1 W=22.21 L=22.21 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 900 920 0 0 {name=l121 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 900 980 0 0 {name=l122 sig_type=std_logic lab=VSS}

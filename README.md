@@ -24,7 +24,8 @@ VINP/VINN --+--> [ sampler + MIM DAC ] --TOPP/TOPN--> [ cdl_amp ] --> RESP/RESN 
 
 Every figure below comes from schematic transistors with estimated wire loads, in the
 `signoff run signoff/viodeg.toml` of 2026-12-20 (the CI run, `make test`) unless the
-row names a make target. No layout is drawn yet, so no figure is extracted. The worst
+row names a make target. That run predates the amplifier's layout, so no figure in it is
+extracted (see Layout). The worst
 corner is given; tt is 1.8 V and 27 C, ss_cold is ss at 1.71 V and 0 C with high R and C,
 ff_hot is ff at 1.89 V and 70 C with low R and C.
 
@@ -95,6 +96,31 @@ resistor corner alone, more than the spreads that the budgets give for mismatch 
 At the searched code, the ramp error of the two MIM crossings is 1.09 LSB (ss_low_rc, gain
 1.85) and 0.56 LSB (ff_high_rc, gain 1.83), so both misses come from the stored code.
 
+## Layout
+
+The residue amplifier is drawn by `layout/cdl_amp.tcl` (`make layout`) with Magic's SKY130
+device generators. It measures 254.5 x 221.6 um (56,381 um2) and passes the kit's KLayout
+DRC, Magic's full rules and LVS in `signoff run signoff/cdl_amp.toml`. The input pair is
+interdigitated in two-finger units with a dummy at each end, and the two degeneration
+arrays (12 units of 17.97 um a side) are interleaved by column in common centroid inside a
+ring of dummy MIM units. The matched devices and their wiring are mirror images about the
+pair's centre, and the phase buffers and the replica sit in a second row below. The load
+MIM side, 7.55 um, is set at the top of the script and re-centres the gain after
+extraction.
+
+![Layout of the residue amplifier](doc/figures/cdl_amp_layout.png)
+
+| Figure (extracted amplifier) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Residue settling, amplifier alone (`amp` bench) | at most 1 mV | 0.0104 mV | 0.0143 mV | 0.156 mV |
+| Gain at code 32 (`gain` bench, stage configuration) | 1.75 to 2.0 | 1.878 | 1.776 | 1.974 |
+| HD2 at code 32 (`gain` bench) | | -68.5 dBc | -68.3 dBc | -69.1 dBc |
+
+The gain at 0 C and 70 C ranges from 1.776 (ss_cold) to 1.974 (ff_hot). The stored codes
+in `trim/codes.spice` were searched on the schematic and have not been searched again on
+the extracted amplifier, and HD2 on the extracted amplifier is open (see the design
+failures).
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -136,6 +162,12 @@ packages (numpy, pytest and matplotlib) are listed in `requirements.txt`, and `m
 and `make test` install them with pip before they run. Matplotlib keeps its cache in
 `build/matplotlib` unless `MPLCONFIGDIR` is set.
 
+You need ngspice, xschem, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy
+(and matplotlib for the plots, KLayout's Python module in `$PYTHON_EXE` for the layout
+picture), and `signoff`, the project's sign-off tool, which judges every
+row of the specification from the project's benches. Its last line decides: only
+`SIGNOFF PASS` is signed off.
+
 | Command | What it does |
 |---|---|
 | `make sim` | the whole stage on its ramp at tt, and `doc/figures/stage_ramp.png` |
@@ -150,6 +182,10 @@ and `make test` install them with pip before they run. Matplotlib keeps its cach
 The leaf schematics in `xschem/` are the source of the design: edit them in xschem, and
 `make netlist` writes their netlists to `build/netlist/`.
 
+| `make schematics` | the leaf schematics, again from their drawing scripts |
+| `make layout` | the amplifier's layout from `layout/cdl_amp.tcl`, in `build/layout/` |
+| `make layout-png` | the layout picture, `doc/figures/cdl_amp_layout.png` |
+
 `.ci/run` installs what is missing and runs `make test`.
 
 ## Sources
@@ -157,6 +193,10 @@ The leaf schematics in `xschem/` are the source of the design: edit them in xsch
 | Path | Content |
 |---|---|
 | `xschem/` | leaf cells (`sampler`, `strongarm`, `threshold_ladder`, `cdl_amp`, `bias_dac`), the source of every size, each with its reason beside the device |
+
+| `xschem/` | leaf cells: `sampler`, `strongarm`, `threshold_ladder`, `cdl_amp`, `bias_dac` |
+| `xschem/draw/` | the scripts that place each leaf schematic from its size table |
+| `layout/` | the amplifier's Magic script and the script of its picture |
 | `spice/viodeg.spice` | the stage, which instantiates the leaves |
 | `benches/` | ngspice testbenches; `benches/lib/` holds the phases, supplies and the next stage's input network |
 | `python/` | measurement code (spectra, gain fit, reconstruction, settling), the bias code search and the sweeps |
