@@ -1,4 +1,4 @@
-* Sampler, amplifier and bias with the sub-ADC decisions held at zero
+* Sampler, sub-ADC, amplifier and bias with the DAC decisions held at zero
 
 .include $ROOT/benches/lib/phases.spice
 .include $ROOT/benches/lib/next_stage.spice
@@ -10,6 +10,13 @@ rlow dec_src low 100
 
 xphases ph1 ph1e phr ph2 pha phn phne 0 phases
 xsampler vinp vinn topp topn vb vrefp vrefn high low ph1 ph1e ph2 vdd 0 sampler
+
+* Connect the comparators and ladder as in the stage, so that their kickback reaches the
+* sampler. Their decisions go to their own nodes, because the sine crosses the thresholds.
+xladder vrefp vrefn thp thn 0 threshold_ladder
+xcmphigh vinp vinn thp thn ph1 ph2 cmp_high vdd 0 strongarm
+xcmplow vinn vinp thp thn ph1 ph2 cmp_low vdd 0 strongarm
+
 xamp topp topn resp resn vb ibias phr pha vdd 0 cdl_amp
 xbias iref code0 code1 code2 code3 code4 code5 ibias vdd 0 bias_dac
 xload resp resn phn phne vdd 0 next_stage

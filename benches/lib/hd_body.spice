@@ -1,7 +1,7 @@
 * Residue distortion testbench
 
-* Sampler, amplifier, bias DAC and the next stage's input network, with the
-* sub-ADC decisions held at zero.
+* Sampler, comparators and ladder, amplifier, bias DAC and the next stage's input
+* network, with the DAC decisions held at zero.
 .include $ROOT/benches/lib/amp_chain.spice
 
 * The deck sets vcm, cm_step and code before including this. cm_step alternates the
