@@ -94,6 +94,18 @@ Latch nodes above the supply
    Releasing the reset PMOS two inverter delays after the tail turns on limits them to
    2.04 V.
 
+Kickback while the input switches turn off
+   The comparators' clock came three inverters after the PH1 fall and turned the tail on
+   0.14 to 0.22 ns after it, while the input switches' gates were still moving (the PMOS
+   gates came within 0.2 V of VDD only 0.22 to 0.31 ns after the fall). The latch's
+   kickback on VINP and VINN was therefore left on the bottom plates. Their shorted node
+   has no DC path, so the charge moved the amplifier's gate common mode, and the
+   decision-dependent part of it entered the signal. At ff_hot and code 16 the gate common
+   mode fell from 3.36 to 1.39 mV, the gain from 1.818 to 1.794 and HD3 rose from -73.3 to
+   -66.9 dBc. Two more inverters in each comparator's clock, the first with L = 0.5 um,
+   start the evaluation 0.36 to 0.58 ns after the fall and 0.14 to 0.27 ns after the
+   switches are off. The chain then read 3.22 mV, 1.816 and -73.8 dBc.
+
 Weak DAC bits at ss_cold
    PMOS pass switches could not pass the 0.5 V gate bias, so each step was 0.975 unit.
    NMOS pass switches fixed it.
@@ -127,3 +139,10 @@ Residue memory through the next stage
    worse, because the reset PMOS then limits. The next stage now ties its top plates as
    soon as its own residue is frozen, so only common-mode charge meets the output reset.
    error_lsb fell to 2.7 LSB with the same cells.
+
+Chain benches without the comparators
+   The hd, gain, trim and sweep benches ran the sampler and amplifier without the
+   comparators and ladder, so the kickback above was missed, and at ff_hot the hd bench's
+   gain was 1.7% above the gain fitted to the stage ramp. Every chain bench now has both
+   comparators and the ladder on the sampler's input nodes, as in the stage, and the row
+   gain_agreement holds the two gains within 0.5% of each other.

@@ -83,15 +83,19 @@ late in the period stays high into the next one.
 | Phase | Rises at | Falls at | Function |
 |---|---|---|---|
 | PH1E | 40.8 | 22.0 | top plates tied to VB; its fall is the sampling instant |
-| PH1 | 47.7 | 22.5 | input switches track, DAC units precharge, comparators reset and captures clear |
+| PH1 | 47.7 | 22.5 | input switches track, DAC units precharge, comparators reset and captures clear; its fall starts the comparators 0.36 to 0.58 ns later |
 | PHR | 47.7 | 23.8 | amplifier reset: outputs at VDD, degeneration nodes at VSS |
 | PH2 | 24.0 | 47.3 | captures close at the rise; bottom plates shorted and DAC units held or flipped |
 | PHA | 47.7 | 40.0 | amplifier cascodes conduct; integration runs from the PHR fall to the PHA fall |
 
 The residue is final from 40.0 ns until the next PHR rise, so the next stage samples it at
-47.0 ns (its own PH1E fall), which is this table shifted by 25 ns. The comparators decide
-after the PH1 fall, and the captures read them at the PH2 rise. A comparator that has not
-resolved by then gives D = 0, and a later decision does not reach HIGH, LOW or the DAC.
+47.0 ns (its own PH1E fall), which is this table shifted by 25 ns. Each comparator delays
+its own copy of PH1 by two inverters, so it starts to evaluate 0.36 ns (ff_hot) to 0.58 ns
+(ss_cold) after the PH1 fall, when the input switches have been off for at least 0.14 ns.
+Its kickback on VINP and VINN then no longer reaches the bottom plates, whose common-mode
+charge sets the amplifier's gate bias. The captures read the comparators at the PH2 rise.
+A comparator that has not resolved by then gives D = 0, and a later decision does not
+reach HIGH, LOW or the DAC.
 
 ## Use
 
