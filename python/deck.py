@@ -30,6 +30,14 @@ def flatten(path, seen=()):
     return "\n".join(lines)
 
 
+def body(path):
+    """The flattened lines of a whole deck without its title line and its .end."""
+    lines = flatten(path).rstrip().split("\n")
+    if len(lines) < 2 or lines[-1].strip().lower() != ".end":
+        raise DeckError(f"{path} does not end with .end")
+    return lines[1:-1]
+
+
 def signoff_inputs():
     """The header and cell netlist that signoff hands a command bench."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")

@@ -83,6 +83,44 @@ def test_harmonics_reject_incoherent_and_short_records():
         measure.harmonics(np.zeros(32), 3)
 
 
+# spectrum near Nyquist, where the harmonics alias
+
+@pytest.mark.parametrize("a2,a3", [(0.01, 2e-3), (0.01, -2e-3), (-0.02, 0.05), (0.004, -0.05)])
+def test_harmonics_aliased_known_polynomial(a2, a3):
+    a1, amplitude = 1.9, 0.26
+    _, y = polynomial_sine(a1, a2, a3, amplitude, cycles=15)
+    first, hd2, hd3, ratio = expected_harmonics(a1, a2, a3, amplitude)
+    got_amplitude, got_hd2, got_hd3, got_ratio = measure.harmonics(y, 15)
+    assert got_amplitude == pytest.approx(first, rel=1e-9)
+    assert got_hd2 == pytest.approx(hd2, abs=1e-6)
+    assert got_hd3 == pytest.approx(hd3, abs=1e-6)
+    assert got_ratio == pytest.approx(ratio, rel=1e-6)
+
+
+def tone(bin_index, amplitude, count=32):
+    return amplitude * np.cos(2 * np.pi * bin_index * np.arange(count) / count + 0.3)
+
+
+def test_harmonics_read_at_aliased_bins():
+    # 15 cycles in 32: the second harmonic folds to bin 2, the third to bin 13
+    fundamental = tone(15, 0.5)
+    third_only = measure.harmonics(fundamental + tone(13, 0.5e-3), 15)
+    second_only = measure.harmonics(fundamental + tone(2, 0.5e-3), 15)
+    assert third_only[2] == pytest.approx(-60, abs=1e-6)
+    assert third_only[1] < -200
+    assert second_only[1] == pytest.approx(-60, abs=1e-6)
+    assert second_only[2] < -200
+    # the bins that the unfolded orders would name hold nothing here
+    elsewhere = measure.harmonics(fundamental + tone(3, 0.5e-3) + tone(6, 0.5e-3), 15)
+    assert elsewhere[1] < -200 and elsewhere[2] < -200
+
+
+def test_harmonics_aliased_rejects_colliding_bins():
+    # 16 cycles in 32 puts the fundamental at Nyquist and the second harmonic on DC
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(tone(16, 0.5), 16)
+
+
 # gain, decisions, reconstruction, settling
 
 def test_gain_fit_known_slope_and_sign():
@@ -185,7 +223,7 @@ def test_post_hd_case(tmp_path):
     x, y = polynomial_sine(1.87, 0.004, -0.02, 0.2674)
     gate = np.full(32, 0.2e-3)
     gate[7] = -0.9e-3
-    write_table(str(tmp_path / "hd.txt"), ["vin", "res", "gate_cm"], zip(x, y, gate))
+    write_table(str(tmp_path / "hd.txt"), ["vin", "res", "gate_cm", "cycles"], zip(x, y, gate, np.full(32, 3.0)))
     figures = post_hd.hd_figures(str(tmp_path))
     first, hd2, hd3, ratio = expected_harmonics(1.87, 0.004, -0.02, 0.2674)
     assert figures["hd3_dbc"] == pytest.approx(hd3, abs=1e-4)
@@ -193,6 +231,34 @@ def test_post_hd_case(tmp_path):
     assert figures["a3"] < 0
     assert figures["gain"] == pytest.approx(first / 0.2674, rel=1e-6)
     assert figures["gate_cm_mv"] == pytest.approx(-0.9)
+
+
+def test_post_hd_reads_its_cycle_count(tmp_path):
+    x, y = polynomial_sine(1.87, 0.004, -0.02, 0.2674, cycles=15)
+    gate = np.zeros(32)
+    write_table(str(tmp_path / "hd.txt"), ["vin", "res", "gate_cm", "cycles"], zip(x, y, gate, np.full(32, 15.0)))
+    figures = post_hd.hd_figures(str(tmp_path))
+    first, hd2, hd3, _ = expected_harmonics(1.87, 0.004, -0.02, 0.2674)
+    assert figures["hd3_dbc"] == pytest.approx(hd3, abs=1e-4)
+    assert figures["hd2_dbc"] == pytest.approx(hd2, abs=1e-4)
+    assert figures["a3"] < 0
+    assert figures["gain"] == pytest.approx(first / 0.2674, rel=1e-6)
+    assert figures["residue_vpp"] == pytest.approx(2 * first, rel=1e-6)
+
+
+@pytest.mark.parametrize("cycles", [[15.5] * 32, [15.0] * 31 + [3.0], [0.0] * 32, [-15.0] * 32])
+def test_post_hd_garbled_cycle_count_fails(tmp_path, cycles):
+    x, y = polynomial_sine(1.87, 0.004, -0.02, 0.2674, cycles=15)
+    write_table(str(tmp_path / "hd.txt"), ["vin", "res", "gate_cm", "cycles"], zip(x, y, np.zeros(32), cycles))
+    with pytest.raises(measure.MeasureError):
+        post_hd.hd_figures(str(tmp_path))
+
+
+def test_post_hd_without_cycle_count_fails(tmp_path):
+    x, y = polynomial_sine(1.87, 0.004, -0.02, 0.2674)
+    write_table(str(tmp_path / "hd.txt"), ["vin", "res", "gate_cm"], zip(x, y, np.zeros(32)))
+    with pytest.raises(measure.MeasureError, match="missing columns"):
+        post_hd.hd_figures(str(tmp_path))
 
 
 def test_post_offset_case(tmp_path):

@@ -4,12 +4,14 @@
 * network, with the DAC decisions held at zero.
 .include $ROOT/benches/lib/amp_chain.spice
 
-* The deck sets vcm, cm_step and code before including this. cm_step alternates the
-* input common mode by +-cm_step from one conversion to the next.
+* The deck sets vcm, cm_step, code and cycles before including this. cm_step alternates
+* the input common mode by +-cm_step from one conversion to the next.
 .param dc_level=0.25
 .param amplitude=0
-.param cycles=3
 .param samples=32
+
+* carry the cycle count into the record, so that the spectrum is read at the right bins
+vcycles cycle_count 0 {cycles}
 
 * Input: a square of +-dc_level that changes 30 ns into each period, plus a sine of
 * cycles in samples conversions whose zero crossing is the first sample after warm-up.
@@ -18,7 +20,7 @@ binp vinp_src 0 V = vcm + cm_step*v(square) + 0.5*(dc_level*v(square) + amplitud
 binn vinn_src 0 V = vcm + cm_step*v(square) - 0.5*(dc_level*v(square) + amplitude*sin(2*pi*cycles/samples*(time - 72n)/50n))
 
 .control
-save v(vinp) v(vinn) v(resp) v(resn) v(topp) v(topn) v(vb)
+save v(vinp) v(vinn) v(resp) v(resn) v(topp) v(topn) v(vb) v(cycle_count)
 
 * set the amplitude for a 1.00 Vpp-diff residue from four conversions at +-dc_level
 tran 0.1n 250n
@@ -56,11 +58,13 @@ while k < count
   let cm_at[k] = (m_topp + m_topn)/2 - m_vb
   let k = k + 1
 end
+let sine_cycles = v(cycle_count)[0]
 setplot new
 let vin = tran2.vin_at
 let res = tran2.res_at
 let gate_cm = tran2.cm_at
+let cycles = vin*0 + tran2.sine_cycles
 set wr_vecnames
 set wr_singlescale
-wrdata hd.txt vin res gate_cm
+wrdata hd.txt vin res gate_cm cycles
 .endc
