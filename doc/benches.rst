@@ -39,6 +39,12 @@ The two sweep lines are counts of hd runs times the hd run's time, not measureme
    * - capture
      - 100 ns, comparator with the sampler as its load
      - 6.4
+   * - hd_nyquist
+     - as hd, with 15 cycles of the sine in 32 conversions (9.375 MHz)
+     - 240 (loaded machine, see below)
+   * - gain_agreement
+     - the hd deck at the stored code and the stage ramp, two runs side by side
+     - 715 (loaded machine, see below)
    * - trim
      - bisection on the signed third harmonic, 8 hd runs at tt
      - 201
@@ -48,6 +54,12 @@ The two sweep lines are counts of hd runs times the hd run's time, not measureme
    * - sweep
      - 64 hd runs (estimate)
      - about 1700
+
+The hd_nyquist and gain_agreement lines were measured at tt after both comparators and the
+ladder joined the chain benches, while other simulations kept all eight cores busy. In the
+same conditions the hd bench on that chain took 226 to 248 s, about nine times its line
+above, which was measured on a quiet machine without the comparators. How much of that
+comes from the load and how much from the comparators' fast edges was not measured.
 
 In the CI run of 2026-12-20 (``make test`` in a fresh clone, with the core count left to
 ``signoff``), the rows took 161 s and the fault 79 s of wall time. The mismatch rows run

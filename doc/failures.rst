@@ -75,6 +75,19 @@ Sequential switch-off
    Switching the input NMOS and PMOS off one after the other moved the bottom-plate common
    mode by -12 to -18 mV, with 6 mV depending on the signal. It was dropped.
 
+Input switch tracking near Nyquist
+   With a 9.375 MHz input the residue's HD3 at the stored code is -67.9 dBc at tt, -66.0
+   dBc at ss_cold and -77.2 dBc at ff_hot, against -73.8 to -89.1 dBc at 1.9 MHz, so the
+   stretch goal of -70 dBc at tt is missed. The widths of the input NMOS and PMOS are
+   balanced for a flat resistance at ss_cold, so a wider NMOS alone helped at tt and hurt
+   at ss_cold: 10 um gave -83.4 and -59.2 dBc, and 10 um at L = 0.15 um gave -71.4 and
+   -49.3 dBc. Both devices and their dummies at 1.5 times their width gave -70.4 and -67.8
+   dBc, but at ss_cold the gate common mode rose to 3.87 mV, the HD3 null moved about two
+   codes (-65.7 dBc at code 49), the ramp's reconstruction error reached 2.00 LSB and the
+   outer segments' gain rose 1.2% above the middle one's (0.45% with the present
+   switches). The switches were left as they were, and the stretch goal near Nyquist stays
+   open.
+
 Comparators, ladder and bias DAC
 --------------------------------
 
@@ -145,4 +158,7 @@ Chain benches without the comparators
    comparators and ladder, so the kickback above was missed, and at ff_hot the hd bench's
    gain was 1.7% above the gain fitted to the stage ramp. Every chain bench now has both
    comparators and the ladder on the sampler's input nodes, as in the stage, and the row
-   gain_agreement holds the two gains within 0.5% of each other.
+   gain_agreement compares the two gains. They now agree within 0.01% at tt and 0.19% at
+   ff_hot. At ss_cold they differ by 0.63%, because the ramp's outer segments, where the
+   DAC units flip, have 0.45% more gain than its middle segment, which agrees with the hd
+   bench within 0.19%. That gap is not yet explained.

@@ -49,6 +49,36 @@ ff_hot is ff at 1.89 V and 70 C with low R and C.
 That run ends in `SIGNOFF OPEN`: the stage is not signed off while the two model rows and
 the items in `signoff/pending` (amplifier layout, model, datasheet and their faults) stand.
 
+### Since the CI run
+
+Both comparators and the threshold ladder now sit on the input nodes of every chain bench
+(hd, gain, floor, hd_cm_step, offset, trim and the sweeps), as in the stage, and each
+comparator starts to evaluate only after the input switches are off (see Timing). The rows
+below were run again one bench at a time with `signoff sim signoff/viodeg.toml BENCH
+--corner CORNER --samples 0`. The other rows wait for the next CI run, and the codes were
+not searched again. The ramp's reconstruction error at ss_cold and ff_hot was read, with
+the stage bench's own post script, from the stage deck that the gain_agreement bench runs.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| HD3 at 1 Vpp-diff residue, stored code | at most -60 dBc | -89.1 (floor near -86.5) | -78.2 | -73.8 | met |
+| Gain of the hd bench against the ramp's fitted gain | at most 0.5 % | 0.01 | 0.63 | 0.19 | missed at ss_cold |
+| HD3 near Nyquist (9.375 MHz), stored code | at most -60 dBc | -67.9 | -66.0 | -77.2 | met |
+| HD3 near Nyquist at tt (stretch) | at most -70 dBc | -67.9 | | | missed |
+| Reconstruction error on the ramp | at most 2 LSB | 0.69 | 1.11 | 0.29 | met |
+| Capture holds against a late decision | 0 changes | 0 | 0 | 0 | met |
+| Gate common mode on the hd bench (gate_cm_mv) | none | 3.04 | 3.24 | 3.22 | recorded |
+
+At ss_cold the ramp's fitted gain (1.9084) lies 0.63% above the hd bench's (1.8963). The
+ramp's middle segment (D = 0) alone has a gain of 1.8999, within 0.19% of the hd bench,
+while the outer segments, where the DAC units flip, have 1.9086 and 1.9073. The gap is
+therefore in the flipped segments and not in the comparators' kickback, and it is open.
+At ff_hot the HD3 null lies at about code 15.7: HD3 is -70.3 dBc at code 15, -73.8 dBc at
+code 16 and -67.2 dBc at code 17, with the signed third harmonic +2.5e-4, -0.9e-4 and
+-4.0e-4 (codes 15 and 17 from the hd deck that signoff wrote for ff_hot, run with ngspice
+and the code set by hand). Near Nyquist the input switches' tracking sets HD3, and the
+stretch goal at tt is open (see the design failures).
+
 The trimmed bias codes are 29 at tt, 49 at ss_cold and 16 at ff_hot (`make trim`,
 `trim/codes.spice`). The bias sweep at tt (`make sweep`, `results/sweep_tt.csv`) has its
 HD3 null at code 29, and HD3 is below -60 dBc from code 26 to 32.
