@@ -161,4 +161,7 @@ Chain benches without the comparators
    gain_agreement compares the two gains. They now agree within 0.01% at tt and 0.19% at
    ff_hot. At ss_cold they differ by 0.63%, because the ramp's outer segments, where the
    DAC units flip, have 0.45% more gain than its middle segment, which agrees with the hd
-   bench within 0.19%. That gap is not yet explained.
+   bench within 0.19%. In those flipped conversions the amplifier's gate common mode 10 ns
+   into PH2 is 0.75 mV higher on average (2.74 against 1.99 mV, up to 4.2 mV) at ss_cold
+   and only 0.02 mV higher at ff_hot, so the DAC flips leave common-mode charge on the
+   bottom plates at ss_cold. That is not fixed yet.

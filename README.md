@@ -71,8 +71,11 @@ the stage bench's own post script, from the stage deck that the gain_agreement b
 
 At ss_cold the ramp's fitted gain (1.9084) lies 0.63% above the hd bench's (1.8963). The
 ramp's middle segment (D = 0) alone has a gain of 1.8999, within 0.19% of the hd bench,
-while the outer segments, where the DAC units flip, have 1.9086 and 1.9073. The gap is
-therefore in the flipped segments and not in the comparators' kickback, and it is open.
+while the outer segments, where the DAC units flip, have 1.9086 and 1.9073. In those
+conversions the amplifier's gate common mode is 0.75 mV higher on average than in the
+middle segment (0.02 mV at ff_hot), read from a copy of the stage deck that also saves the
+top plates. The gap therefore comes from common-mode charge of the DAC flips at ss_cold,
+not from the comparators' kickback, and it is open.
 At ff_hot the HD3 null lies at about code 15.7: HD3 is -70.3 dBc at code 15, -73.8 dBc at
 code 16 and -67.2 dBc at code 17, with the signed third harmonic +2.5e-4, -0.9e-4 and
 -4.0e-4 (codes 15 and 17 from the hd deck that signoff wrote for ff_hot, run with ngspice
