@@ -44,7 +44,7 @@ The two sweep lines are counts of hd runs times the hd run's time, not measureme
      - 240 (loaded machine, see below)
    * - gain_agreement
      - the hd deck at the stored code and the stage ramp, two runs side by side
-     - 715 (loaded machine, see below)
+     - 559 (loaded machine, see below)
    * - trim
      - bisection on the signed third harmonic, 8 hd runs at tt
      - 201
