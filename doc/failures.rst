@@ -75,6 +75,19 @@ Sequential switch-off
    Switching the input NMOS and PMOS off one after the other moved the bottom-plate common
    mode by -12 to -18 mV, with 6 mV depending on the signal. It was dropped.
 
+Input switch tracking near Nyquist
+   With a 9.375 MHz input the residue's HD3 at the stored code is -67.9 dBc at tt, -66.0
+   dBc at ss_cold and -77.2 dBc at ff_hot, against -73.8 to -89.1 dBc at 1.9 MHz, so the
+   stretch goal of -70 dBc at tt is missed. The widths of the input NMOS and PMOS are
+   balanced for a flat resistance at ss_cold, so a wider NMOS alone helped at tt and hurt
+   at ss_cold: 10 um gave -83.4 and -59.2 dBc, and 10 um at L = 0.15 um gave -71.4 and
+   -49.3 dBc. Both devices and their dummies at 1.5 times their width gave -70.4 and -67.8
+   dBc, but at ss_cold the gate common mode rose to 3.87 mV, the HD3 null moved about two
+   codes (-65.7 dBc at code 49), the ramp's reconstruction error reached 2.00 LSB and the
+   outer segments' gain rose 1.2% above the middle one's (0.45% with the present
+   switches). The switches were left as they were, and the stretch goal near Nyquist stays
+   open.
+
 Amplifier layout
 ----------------
 
@@ -160,6 +173,18 @@ Latch nodes above the supply
    Releasing the reset PMOS two inverter delays after the tail turns on limits them to
    2.04 V.
 
+Kickback while the input switches turn off
+   The comparators' clock came three inverters after the PH1 fall and turned the tail on
+   0.14 to 0.22 ns after it, while the input switches' gates were still moving (the PMOS
+   gates came within 0.2 V of VDD only 0.22 to 0.31 ns after the fall). The latch's
+   kickback on VINP and VINN was therefore left on the bottom plates. Their shorted node
+   has no DC path, so the charge moved the amplifier's gate common mode, and the
+   decision-dependent part of it entered the signal. At ff_hot and code 16 the gate common
+   mode fell from 3.36 to 1.39 mV, the gain from 1.818 to 1.794 and HD3 rose from -73.3 to
+   -66.9 dBc. Two more inverters in each comparator's clock, the first with L = 0.5 um,
+   start the evaluation 0.36 to 0.58 ns after the fall and 0.14 to 0.27 ns after the
+   switches are off. The chain then read 3.22 mV, 1.816 and -73.8 dBc.
+
 Weak DAC bits at ss_cold
    PMOS pass switches could not pass the 0.5 V gate bias, so each step was 0.975 unit.
    NMOS pass switches fixed it.
@@ -193,3 +218,16 @@ Residue memory through the next stage
    worse, because the reset PMOS then limits. The next stage now ties its top plates as
    soon as its own residue is frozen, so only common-mode charge meets the output reset.
    error_lsb fell to 2.7 LSB with the same cells.
+
+Chain benches without the comparators
+   The hd, gain, trim and sweep benches ran the sampler and amplifier without the
+   comparators and ladder, so the kickback above was missed, and at ff_hot the hd bench's
+   gain was 1.7% above the gain fitted to the stage ramp. Every chain bench now has both
+   comparators and the ladder on the sampler's input nodes, as in the stage, and the row
+   gain_agreement compares the two gains. They now agree within 0.01% at tt and 0.19% at
+   ff_hot. At ss_cold they differ by 0.63%, because the ramp's outer segments, where the
+   DAC units flip, have 0.45% more gain than its middle segment, which agrees with the hd
+   bench within 0.19%. In those flipped conversions the amplifier's gate common mode 10 ns
+   into PH2 is 0.75 mV higher on average (2.74 against 1.99 mV, up to 4.2 mV) at ss_cold
+   and only 0.02 mV higher at ff_hot, so the DAC flips leave common-mode charge on the
+   bottom plates at ss_cold. That is not fixed yet.

@@ -106,7 +106,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l17 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} -20 -40 0 0 {name=l18 sig_type=std_logic lab=ph1_buf}
+C {devices/lab_pin.sym} -20 -40 0 0 {name=l18 sig_type=std_logic lab=ph1_delay}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {fast tail turn-on} 150 -50 0 0 0.2 0.2 {}
@@ -125,7 +125,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 70 0 1 {name=l21 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l22 sig_type=std_logic lab=ph1_buf}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l22 sig_type=std_logic lab=ph1_delay}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {fast reset} 150 90 0 0 0.2 0.2 {}
@@ -206,6 +206,83 @@ C {devices/lab_pin.sym} -20 660 0 0 {name=l38 sig_type=std_logic lab=ph2_b}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {four TG gates} 150 650 0 0 0.2 0.2 {}
+T {clock delayed until the sampler's input switches are off} -40 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M52
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l300 sig_type=std_logic lab=ph1_delay_b}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l301 sig_type=std_logic lab=ph1_buf}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l302 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l303 sig_type=std_logic lab=VDD}
+T {long, so the tail turns on only after the input switches are off} 150 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=M53
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l304 sig_type=std_logic lab=ph1_delay_b}
+C {devices/lab_pin.sym} -20 940 0 0 {name=l305 sig_type=std_logic lab=ph1_buf}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 940 0 1 {name=l307 sig_type=std_logic lab=VSS}
+T {matches M52} 150 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1080 0 0 {name=M54
+L=0.15
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1110 0 1 {name=l308 sig_type=std_logic lab=ph1_delay}
+C {devices/lab_pin.sym} -20 1080 0 0 {name=l309 sig_type=std_logic lab=ph1_delay_b}
+C {devices/lab_pin.sym} 20 1050 0 1 {name=l310 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 1080 0 1 {name=l311 sig_type=std_logic lab=VDD}
+T {drives the clock inverter} 150 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1220 0 0 {name=M55
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1190 0 1 {name=l312 sig_type=std_logic lab=ph1_delay}
+C {devices/lab_pin.sym} -20 1220 0 0 {name=l313 sig_type=std_logic lab=ph1_delay_b}
+C {devices/lab_pin.sym} 20 1250 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1220 0 1 {name=l315 sig_type=std_logic lab=VSS}
+T {drives the clock inverter} 150 1210 0 0 0.2 0.2 {}
 T {INP and REFN pull outl low for a high input} 520 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -600 0 0 {name=M1
 L=0.7
