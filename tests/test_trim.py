@@ -32,7 +32,22 @@ def test_search_finds_nearest_code(null, expected):
 def test_search_either_sign_of_slope(slope):
     best, tried = trim.search(cubic_model(20.2, slope))
     assert best == 20
-    assert len(tried) <= 9
+    assert len(tried) <= 11
+
+
+def test_search_rounds():
+    """Each round's codes go to the runner together: two ends, then three rounds of three."""
+    rounds = []
+
+    def many(codes):
+        rounds.append(list(codes))
+        return [cubic_model(37.3)(code) for code in codes]
+
+    best, tried = trim.search(None, many=many)
+    assert best == 37
+    assert len(rounds) <= 4
+    assert rounds[0] == [0, 63]
+    assert all(len(codes) <= 3 for codes in rounds[1:])
 
 
 def test_search_without_null_fails():
