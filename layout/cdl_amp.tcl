@@ -64,7 +64,7 @@ set track_width 0.48
 set row2_base -27.5
 set rows {
     1 sd -1.5 -1 {{VSS_SHIELD} {XP} {SP} {SN} {XN} {VSS} {OUTP OUTN} {VDD} {SP_OUT SN_OUT}}
-    1 gate 10.0 1 {{INP} {INN} {VSS} {PHAB} {} {PHRD} {} {PHRB} {OUTP OUTN}}
+    1 gate 9.0 1 {{VSS_SHIELD} {INP} {INN} {VSS} {PHAB} {} {PHRD} {} {PHRB} {OUTP OUTN}}
     2 gate -11.5 -1 {{PHR VB} {} {PHRB IBIAS} {} {PHA VDD} {} {PHAN}}
     2 sd -29.0 -1 {{VSS} {VDD} {PHRB SR} {} {PHRD VB} {} {PHAN} {} {PHAB} {IBIAS}}
 }
@@ -234,6 +234,15 @@ foreach x {-10.0 0.0 10.0} {
     rect m1 [expr {$x - 0.115}] 6.0 [expr {$x + 0.115}] [expr {$gate_y(1:VSS) + 0.1}]
     via1 $x $gate_y(1:VSS)
     reach gate 1:VSS $x
+    via1 $x $gate_y(1:VSS_SHIELD)
+    reach gate 1:VSS_SHIELD $x
+}
+
+# Shield INP from below as the VSS track shields INN from above. With a VSS neighbour on
+# one input track only, INN carried 1.1 fF more to VSS, and that alone gave about -70 dBc
+# of HD2.
+foreach side {-1 1} {
+    reach gate 1:VSS_SHIELD [expr {$side * 8.5 * $pair_pitch}]
 }
 
 # Draw both halves outwards from the pair, the left half mirroring the right
@@ -352,9 +361,13 @@ proc mim_cell {name side} {
     load cdl_amp
 }
 
-proc place {name x y} {
+proc place {name x y {flip 0}} {
     box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    getcell $name child 0 0 parent [on_grid $x]um [on_grid $y]um
+    if {$flip} {
+        getcell $name h child 0 0 parent [on_grid $x]um [on_grid $y]um
+    } else {
+        getcell $name child 0 0 parent [on_grid $x]um [on_grid $y]um
+    }
 }
 
 mim_cell mim_deg $unit_deg
@@ -435,18 +448,21 @@ set out_link 34.0
 lassign $cells(mim_load) load_m3 load_plate
 set load_y [expr {[deg_y 3] - ([lindex $load_m3 1] + [lindex $load_m3 3]) / 2.0}]
 set out_offset [expr {$array_edge + ([lindex $load_m3 2] - [lindex $load_m3 0]) + 5.5}]
+# The MIM cell has its top plate off centre and its bottom-plate contact on one side, so
+# the left cap is flipped. Unflipped, OUTN's wire ran past that contact and OUTP's did not
+# (0.75 fF more on OUTN).
 foreach side {-1 1} half {P N} {
     if {$side < 0} {
         set x [expr {-$array_edge - 2.0 - [lindex $load_m3 2]}]
     } else {
         set x [expr {$array_edge + 2.0 - [lindex $load_m3 0]}]
     }
-    place mim_load $x $load_y
+    place mim_load $x $load_y [expr {$side < 0}]
     set y1 [expr {$load_y + [lindex $load_m3 1]}]
     set y2 [expr {$load_y + [lindex $load_m3 3]}]
     rect m3 [expr {$side * ($array_edge - 0.5)}] $y1 [expr {$side * ($array_edge + 2.5)}] $y2
     lassign $load_plate lx1 ly1 lx2 ly2
-    set xc [expr {$x + ($lx1 + $lx2) / 2.0}]
+    set xc [expr {$x + $side * ($lx1 + $lx2) / 2.0}]
     set top [expr {$load_y + [lindex $load_m3 3] + 1.5}]
     set xo [expr {$side * $out_offset}]
     rect m4 [expr {$xc - 1.0}] [expr {$load_y + $ly2}] [expr {$xc + 1.0}] [expr {$top + 1.0}]
