@@ -238,9 +238,8 @@ foreach x {-10.0 0.0 10.0} {
     reach gate 1:VSS_SHIELD $x
 }
 
-# Shield INP from below as the VSS track shields INN from above. With a VSS neighbour on
-# one input track only, INN carried 1.1 fF more to VSS, and that alone gave about -70 dBc
-# of HD2.
+# Shield INP's track from below as the VSS track shields INN's from above. With a VSS
+# neighbour on one input track only, INN carried 1.1 fF more to VSS than INP.
 foreach side {-1 1} {
     reach gate 1:VSS_SHIELD [expr {$side * 8.5 * $pair_pitch}]
 }
@@ -448,9 +447,9 @@ set out_link 34.0
 lassign $cells(mim_load) load_m3 load_plate
 set load_y [expr {[deg_y 3] - ([lindex $load_m3 1] + [lindex $load_m3 3]) / 2.0}]
 set out_offset [expr {$array_edge + ([lindex $load_m3 2] - [lindex $load_m3 0]) + 5.5}]
-# The MIM cell has its top plate off centre and its bottom-plate contact on one side, so
-# the left cap is flipped. Unflipped, OUTN's wire ran past that contact and OUTP's did not
-# (0.75 fF more on OUTN).
+# Flip the left load cap, because the MIM cell has its top plate off centre and its
+# bottom-plate contact on one side. Unflipped, only OUTN's wire ran past that contact and
+# carried 0.75 fF more to VSS than OUTP's.
 foreach side {-1 1} half {P N} {
     if {$side < 0} {
         set x [expr {-$array_edge - 2.0 - [lindex $load_m3 2]}]
