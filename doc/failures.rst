@@ -139,20 +139,42 @@ Extracted gain below the window
    which gives 1.776, 1.878 and 1.974 (1.5% and 1.3% from the limits). The input-referred
    noise at ff_hot stays at 192 uVrms.
 
-Second harmonic of the extracted amplifier (open)
-   HD2 at code 32 is -68 to -69 dBc at every corner on the extracted amplifier, against
-   -88.5 dBc at tt on the schematic. The halves' extracted capacitances differ by under
-   1 fF on the outputs and about 2 fF on the source nodes. On copies of the tt gain run
-   with the first layout, removing every extracted capacitor of the amplifier gave
-   -85 dBc, making every capacitor equal between the halves still gave -70.7 dBc, and
-   keeping only the capacitors of the phase nets gave -71.6 dBc. With the present layout,
-   removing the capacitors of PHRB, PHRD or PHAB alone leaves -68 dBc. With no extracted
-   capacitor but a lumped one on PHAB (the cascode gates, driven from the IBIAS level
-   through XMB4), HD2 is -78.2, -73.2 and -70.5 dBc for 10, 20 and 30 fF, while 30 fF on
-   PHRB and PHRD or on PHAN leaves -86 dBc, and moving the PHR fall 150 or 300 ps earlier
-   changes nothing. The amplifier's halves are equal in these runs, so the loading exposes
-   an asymmetry outside them, most likely through the end of integration. The cause is not
-   found yet.
+Second harmonic of the extracted amplifier (partly open)
+   HD2 at the stored code was -68 to -69 dBc at every corner on the extracted amplifier,
+   against -86 to -88 dBc on the schematic. A copy of the tt hd run with the amplifier
+   connected mirrored (inputs and outputs swapped between the halves) moved the signed
+   second-order coefficient of the residue from -3.9e-3 to +6.7e-3 per volt, so about
+   -5.3e-3 came from inside the amplifier and +1.4e-3 from outside it. Averaging every
+   extracted capacitor between the halves left +1.3e-3 (-72.6 dBc), and averaging only
+   the inputs' and the outputs' capacitance to VSS left +1.2e-3 (-72.2 dBc). Swapping the
+   drain and source names of one half's cascode and resets changed nothing.
+
+   Two drawn asymmetries caused the inside part. The VSS gate track lay beside INN's track
+   only, which gave INN 1.1 fF more to VSS than INP. The load MIM cells were placed
+   unflipped, and the cell has its top plate off centre and its bottom-plate contact on
+   one side, so only OUTN's wire passed that contact (0.75 fF more to VSS). A VSS track
+   now lies below INP's track and the left load cap is flipped. The inputs now differ by
+   12 aF and the outputs match. The extracted amplifier then gives these figures (hd at
+   the stored code, gain bench at code 32):
+
+   =========  ===========  ===========  ========  ==========
+   Corner     HD2 (dBc)    HD3 (dBc)    hd gain   gain, 32
+   =========  ===========  ===========  ========  ==========
+   tt         -72.3        -53.4        1.848     1.874
+   ss_cold    -72.5        -54.5        1.901     1.773
+   ff_hot     -74.0        -54.5        1.814     1.970
+   =========  ===========  ===========  ========  ==========
+
+   The outside part grows with the wiring on PHAB, although the halves are equal. In
+   copies of the tt run with the halves' capacitors averaged, removing PHAB's extracted
+   capacitors gave -84.2 dBc, and 8 fF less from PHAB to VSS gave -75.7 dBc. A three
+   times wider XMB4N (a faster PHAB fall) gave -71.3 dBc, a twice wider XMB4P -71.7 dBc
+   and 2 pF more on IBIAS -70.2 dBc, so neither the edge rate nor the step on IBIAS is
+   the path. Removing PHAB's capacitors also moved the gain from 1.850 to 1.881 and HD3
+   from -53.4 to -59.6 dBc, which points at the bias: PHAB's charge is drawn from the
+   IBIAS node at every conversion. The extracted amplifier's HD3 null at tt lies near
+   code 36, where HD3 is -80 dBc, against the stored code 29, but HD2 there is still
+   -74.0 dBc. The path from PHAB's load to HD2 is not found yet.
 
 Comparators, ladder and bias DAC
 --------------------------------
