@@ -174,7 +174,12 @@ Second harmonic of the extracted amplifier (partly open)
    from -53.4 to -59.6 dBc, which points at the bias: PHAB's charge is drawn from the
    IBIAS node at every conversion. The extracted amplifier's HD3 null at tt lies near
    code 36, where HD3 is -80 dBc, against the stored code 29, but HD2 there is still
-   -74.0 dBc. The path from PHAB's load to HD2 is not found yet.
+   -74.0 dBc. In a copy of the tt run on the fixed extraction, XMB4P was fed from an
+   ideal unity-gain copy of IBIAS, so that PHAB's charge no longer came from the IBIAS
+   node, and HD2 fell from -72.3 to -88.5 dBc (HD3 -64.4 dBc, gain 1.892) with all of
+   PHAB's wiring in place. The remaining HD2 therefore comes from the charge that PHAB
+   draws from the bias branch at every conversion. A PHAB supply that does not load
+   IBIAS, or less wiring on PHAB, is still to be designed.
 
 Comparators, ladder and bias DAC
 --------------------------------
