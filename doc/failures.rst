@@ -88,6 +88,22 @@ Input switch tracking near Nyquist
    switches). The switches were left as they were, and the stretch goal near Nyquist stays
    open.
 
+Short dummy charge at large inputs
+   At ss_cold the outer segments of the ramp (D = +1 and -1) had 0.7% and 1.0% more gain
+   than the middle segment, and the hd bench's gain lay 0.44% below the ramp's fitted
+   gain on the extracted amplifier. The bottom-plate common mode after the step rose with
+   the input level, by 1.3 mV from 0.1 V to 0.4 V of input. It rose by 2.6 mV with the
+   DAC flips disabled, so it comes from the input level and not from the flips. The
+   dummies of the bottom-plate short hold channel charge at the sampled levels and
+   release it when the short closes, so any curvature of that charge against the level
+   stays on the bottom plates. The NMOS dummies pull the common mode down at large
+   inputs, and the PMOS short and the rest of the sampler push it up (three times the
+   PMOS short raised the rise to 3.2 mV). At ss_cold the push was larger. An NMOS short
+   and dummies of 75 um instead of 60 um balance the two, and the hd bench and the ramp
+   then agree within 0.001% at ss_cold. Drivers scaled up with the short made the input
+   step lead the DAC step by enough for 1.6 to 2.1 mV of offset in the outer segments,
+   so the drivers were kept.
+
 Amplifier layout
 ----------------
 
@@ -229,5 +245,5 @@ Chain benches without the comparators
    DAC units flip, have 0.45% more gain than its middle segment, which agrees with the hd
    bench within 0.19%. In those flipped conversions the amplifier's gate common mode 10 ns
    into PH2 is 0.75 mV higher on average (2.74 against 1.99 mV, up to 4.2 mV) at ss_cold
-   and only 0.02 mV higher at ff_hot, so the DAC flips leave common-mode charge on the
-   bottom plates at ss_cold. That is not fixed yet.
+   and only 0.02 mV higher at ff_hot. The DAC flips turned out not to be the source (see
+   Short dummy charge at large inputs).
