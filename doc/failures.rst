@@ -99,8 +99,10 @@ Short dummy charge at large inputs
    stays on the bottom plates. The NMOS dummies pull the common mode down at large
    inputs, and the PMOS short and the rest of the sampler push it up (three times the
    PMOS short raised the rise to 3.2 mV). At ss_cold the push was larger. An NMOS short
-   and dummies of 75 um instead of 60 um balance the two, and the hd bench and the ramp
-   then agree within 0.001% at ss_cold. Drivers scaled up with the short made the input
+   and dummies of 75 um instead of 60 um balance the two. The hd bench and the ramp then
+   agree within 0.001% at ss_cold on the extracted amplifier, and with the schematic
+   amplifier the three segments agree within 0.07%. At tt the outer segments move down by
+   about 0.3%. Drivers scaled up with the short made the input
    step lead the DAC step by enough for 1.6 to 2.1 mV of offset in the outer segments,
    so the drivers were kept.
 
