@@ -92,8 +92,9 @@ Short dummy charge at large inputs
    At ss_cold the outer segments of the ramp (D = +1 and -1) had 0.7% and 1.0% more gain
    than the middle segment, and the hd bench's gain lay 0.44% below the ramp's fitted
    gain on the extracted amplifier. The bottom-plate common mode after the step rose with
-   the input level, by 1.3 mV from 0.1 V to 0.4 V of input. It rose by 2.6 mV with the
-   DAC flips disabled, so it comes from the input level and not from the flips. The
+   the input level, by 1.3 mV from 0.1 V to 0.4 V of input. On a copy of the stage deck
+   with the DAC flips disabled it rose by 2.6 mV, so it comes from the input level and
+   not from the flips. The
    dummies of the bottom-plate short hold channel charge at the sampled levels and
    release it when the short closes, so any curvature of that charge against the level
    stays on the bottom plates. The NMOS dummies pull the common mode down at large
@@ -102,9 +103,8 @@ Short dummy charge at large inputs
    and dummies of 75 um instead of 60 um balance the two. The hd bench and the ramp then
    agree within 0.001% at ss_cold on the extracted amplifier, and with the schematic
    amplifier the three segments agree within 0.07%. At tt the outer segments move down by
-   about 0.3%. Drivers scaled up with the short made the input
-   step lead the DAC step by enough for 1.6 to 2.1 mV of offset in the outer segments,
-   so the drivers were kept.
+   about 0.3%. Drivers scaled up with the short made the input step lead the DAC step
+   by enough for 1.6 to 2.1 mV of offset in the outer segments, so the drivers were kept.
 
 Amplifier layout
 ----------------
