@@ -66,7 +66,7 @@ the stage bench's own post script, from the stage deck that the gain_agreement b
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | HD3 at 1 Vpp-diff residue, stored code | at most -60 dBc | -89.1 (floor near -86.5) | -78.2 | -73.8 | met |
-| Gain of the hd bench against the ramp's fitted gain | at most 0.5 % | 0.54 | 0.001 | not run | missed at tt (see below) |
+| Gain of the hd bench against the ramp's fitted gain | at most 0.5 % | 0.54 | 0.001 | 0.66 | missed at tt and ff_hot (see below) |
 | HD3 near Nyquist (9.375 MHz), stored code | at most -60 dBc | -67.9 | -66.0 | -77.2 | met |
 | HD3 near Nyquist at tt (stretch) | at most -70 dBc | -67.9 | | | missed |
 | Reconstruction error on the ramp | at most 2 LSB | 0.69 | 1.11 | 0.29 | met |
@@ -79,10 +79,12 @@ with the input level (see the design failures). The short's NMOS and its dummies
 75 um wide. The gain agreement row then reads 0.001% at ss_cold (gain_hd 1.8967, gain_fit
 1.8967, from 0.44% before) and 0.54% at tt (1.8454 against 1.8355) on the extracted
 amplifier, with `signoff sim signoff/viodeg.toml gain_agreement --corner CORNER --samples 0`.
-At tt the three segments agree within 0.3%, and the gap comes from the stored code, which
-was searched on the schematic: HD3 there is -54.2 dBc, and its third-order term raises the
-hd bench's gain above the small-signal gain. For the same reason the ramp error on the
-extracted amplifier is 3.50 LSB at ss_cold (4.05 before the change) and 3.36 LSB at tt.
+At ff_hot, from copies of the two decks run with ngspice, it reads 0.66% (1.8126 against
+1.8007). At tt and ff_hot the three segments agree within 0.3%, and the gap comes from the
+stored codes, which were searched on the schematic: HD3 there is -54.2 and -55.2 dBc, and
+its third-order term raises the hd bench's gain above the small-signal gain. For the same reason the ramp error on the
+extracted amplifier is 3.50 LSB at ss_cold (4.05 before the change), 3.36 LSB at tt and
+2.55 LSB at ff_hot.
 Copies of the same decks with the schematic amplifier give 0.29% at tt and 0.19% at
 ss_cold, with ramp errors of 0.47 and 0.56 LSB, and at ss_cold the three segments then
 agree within 0.07%.
