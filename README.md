@@ -85,9 +85,10 @@ stored codes, which were searched on the schematic: HD3 there is -54.2 and -55.2
 its third-order term raises the hd bench's gain above the small-signal gain. For the same reason the ramp error on the
 extracted amplifier is 3.50 LSB at ss_cold (4.05 before the change), 3.36 LSB at tt and
 2.55 LSB at ff_hot.
-Copies of the same decks with the schematic amplifier give 0.29% at tt and 0.19% at
-ss_cold, with ramp errors of 0.47 and 0.56 LSB, and at ss_cold the three segments then
-agree within 0.07%.
+Copies of the same decks with the schematic amplifier give 0.29% at tt, 0.19% at ss_cold
+and 0.41% at ff_hot, with ramp errors of 0.47, 0.56 and 0.84 LSB. At ss_cold the three
+segments then agree within 0.07%, while at tt and ff_hot the outer ones lie about 0.4%
+below the middle one.
 At ff_hot the HD3 null lies at about code 15.7: HD3 is -70.3 dBc at code 15, -73.8 dBc at
 code 16 and -67.2 dBc at code 17, with the signed third harmonic +2.5e-4, -0.9e-4 and
 -4.0e-4 (codes 15 and 17 from the hd deck that signoff wrote for ff_hot, run with ngspice
