@@ -194,3 +194,108 @@ plan was reviewed again in the same way.
      - serious
      - Fixed by the next-stage timing of C2 and the sampler timing of C1.
      - rows function_typical and function
+
+Review of release 1
+-------------------
+
+Release 1 was run again from a clean clone and driven with independent cases, and the
+release 2 and 3 plan was read with short simulations. Figures are schematic transistors
+unless a row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The code was trimmed on a chain without the comparators. Adding both StrongARMs
+       and the ladder at ff_hot, code 16, moved the gate common mode from 3.36 to 1.39 mV,
+       the gain from 1.818 to 1.794 and HD3 from -73.3 to -66.9 dBc, because the
+       comparators evaluated 0.14 to 0.22 ns after the PH1 fall, while the input switches
+       were still turning off (0.17 to 0.31 ns), and their kickback stayed on the bottom
+       plates.
+     - blocker
+     - Each comparator delays its clock by two more inverters and evaluates 0.36 to
+       0.58 ns after the PH1 fall, after the switches are off (3.22 mV, 1.816 and
+       -73.8 dBc). Every chain bench carries both comparators and the ladder, and the
+       codes were searched again on that chain with the extracted amplifier. The
+       remaining gap at ss_cold came from the bottom-plate short's dummies, whose charge
+       grew with the input level; the short and its dummies were widened from 60 to 75 um.
+     - project row gain_agreement (hd bench gain within 0.5% of the ramp's fitted gain,
+       every corner); hd3_trimmed; ``make trim``
+   * - R2
+     - A 15 fF detour on one output would pass a -55 dBc HD2 row.
+     - blocker
+     - Project row hd2_layout at -70 dBc on the extracted amplifier without mismatch. The
+       drawn amplifier first read -68 to -69 dBc: the input gate tracks and the load MIM
+       contacts were not mirrored (1.1 fF and 0.75 fF between the halves). After the fix
+       it reads about -72 to -74 dBc. The rest comes from the cascode gate line's charge,
+       which is drawn from the IBIAS node at every conversion (an ideal copy of IBIAS
+       feeding it gave -88.5 dBc), and is left as it is.
+     - project row hd2_layout; fault ``tests/faults/detoured_output.patch`` (14 fF on
+       OUTP), caught by hd2_layout
+   * - R3
+     - The model's SNDR row cannot tell a wrong model from a right one.
+     - serious
+     - The model is not built yet. Its own rows against the transistors stand in the open
+       item ``model``.
+     - open items model, viodeg:spec:model_gain, viodeg:spec:model_sndr
+   * - R4
+     - Mismatch moves the null by about 5 codes and temperature at a fixed code by up to
+       12 codes at ss, so the stored code is not a trim that a part keeps.
+     - serious
+     - The trim is per part and at operating temperature. The records of the null's spread
+       (``make trim-spread``, ``make temperature``) are not built yet. The crossed corners
+       show that the MIM and resistor corner alone moves the null by up to 26 codes, and
+       that a search at the crossing finds it inside the code range.
+     - open item trim_spread; ``results/crossed_trim.txt``
+   * - R5
+     - Re-centring the extracted gain by the C_DEG unit count moves it by about 4.8% a
+       unit.
+     - serious
+     - The load MIM side alone was changed, from 8.51 to 7.55 um, after extraction.
+     - rows gain and gain_temperature on the extracted amplifier
+   * - R6
+     - No bench drives the stage near Nyquist, so the input switches' tracking is never
+       judged.
+     - serious
+     - An hd bench at 9.375 MHz (15 cycles in 32 conversions). Three wider input switch
+       variants were tried and dropped, because each cost more at ss_cold than it gained
+       at tt, so the stretch goal at tt is missed.
+     - project rows hd3_nyquist and hd3_nyquist_stretch (stretch)
+   * - R7
+     - HD2 and offset mismatch ran at tt only, and the comparator thresholds never ran
+       under mismatch.
+     - serious
+     - HD2 (16 samples) and offset (30 samples) run at ss_cold and ff_hot as well. The
+       seeded comparator bench is not built yet.
+     - project rows hd2_mismatch_corners and offset_sigma_corners; open item
+       comparator_mismatch
+   * - R8
+     - ``make sim`` failed on a fresh machine, because nothing installed matplotlib.
+     - serious
+     - ``requirements.txt`` lists the Python packages, and ``make sim``, ``make test`` and
+       ``.ci/run`` install from it. ``make sim`` passed in a fresh clone with an empty HOME.
+     - ``make sim`` in a fresh clone; ``.ci/run``
+   * - R9
+     - Each size lived in a generator and in the schematic.
+     - minor
+     - The generator is retired, and the schematics are the source, with the reasons
+       beside the devices.
+     - ``make netlist``
+   * - R10
+     - An input applied before VREFP forward-biases the input PMOS wells.
+     - minor
+     - The README's pin table states that VREFP must be up first. The datasheet is not
+       written yet.
+     - open item datasheet
+   * - R11
+     - A code change takes the bias away for microseconds, because each bit switches its
+       units' gates between VDD and pbias.
+     - serious
+     - Not built yet.
+     - open item code_step
