@@ -8,10 +8,10 @@
 
 vvdd vdd 0 {vdd}
 
-* Feed IBIAS with the bias DAC's output at each corner's stored code (29, 49, 16), taken
-* from a DC operating point of the bias_dac and cdl_amp schematics at that corner, because
-* this configuration holds the amplifier alone.
-.param ibias_dc={corner_id == 0 ? 14.15u : (corner_id == 1 ? 15.71u : 14.06u)}
+* Feed IBIAS with the bias DAC's output at each corner's stored code (35, 55, 21), taken
+* from a DC operating point of the bias_dac schematic into the extracted amplifier's
+* replica at that corner, because this configuration holds the amplifier alone.
+.param ibias_dc={corner_id == 0 ? 15.43u : (corner_id == 1 ? 16.68u : 15.22u)}
 iibias vdd ibias {ibias_dc}
 
 xphases ph1 ph1e phr ph2 pha phn phne 0 phases

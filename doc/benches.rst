@@ -84,9 +84,10 @@ alternates +-0.22 V after one conversion at zero, which gives about 1 Vpp-diff o
 through the same measurement as the stage bench (``python/post_amp.py``).
 
 The configuration holds the amplifier alone, so IBIAS is fed by an ideal current source
-at the bias DAC's output for the stored code of each corner (29, 49 and 16). The DAC's
-output was taken from a DC operating point of the ``bias_dac`` and ``cdl_amp`` schematics
-at each corner: 14.15 uA at tt, 15.71 uA at ss_cold and 14.06 uA at ff_hot.
+at the bias DAC's output for the stored code of each corner (35, 55 and 21). The DAC's
+output was taken from a DC operating point of the ``bias_dac`` schematic into the
+extracted amplifier's replica at each corner, with the corner headers that ``make trim``
+used: 15.43 uA at tt, 16.68 uA at ss_cold and 15.22 uA at ff_hot.
 
 One ``amp`` run (450 ns) takes about 15 s of CPU time at tt, and ``signoff extract
 signoff/cdl_amp.toml cdl_amp`` about 4.5 s.
