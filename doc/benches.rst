@@ -10,10 +10,10 @@ and take the references through 25 ohm.
 CPU time
 --------
 
-You can expect these times for one run of each bench at tt on one core of this machine.
-They were measured with ``/usr/bin/time`` around ``signoff sim signoff/viodeg.toml BENCH
---corner tt --samples 0`` on the schematic netlists, so they include the post scripts.
-The two sweep lines are counts of hd runs times the hd run's time, not measurements.
+The chain benches (hd, gain, hd_cm_step, hd_nyquist, floor, offset, trim and the sweeps)
+carry both comparators, the ladder and the extracted amplifier. Their comparators resolve
+at every conversion, which forces short time steps, so one hd run costs about ten times
+what it did on the first chain. The table gives CPU seconds for one run at tt.
 
 .. list-table::
    :header-rows: 1
@@ -21,55 +21,35 @@ The two sweep lines are counts of hd runs times the hd run's time, not measureme
    * - Bench
      - Simulated
      - CPU time (s)
-   * - stage
-     - 3.25 us, 64 conversions of the ramp
-     - 78
+     - How it was measured
    * - hd, gain, hd_cm_step
      - 4-conversion amplitude pass, then 32 conversions of a sine
-     - 26 each
-   * - floor
-     - the hd bench at ``reltol=1e-5``
-     - 43
-   * - offset
-     - one mismatch sample
-     - 4.5
-   * - noise
-     - operating point, .ac and .noise
-     - 1.3
-   * - capture
-     - 100 ns, comparator with the sampler as its load
-     - 6.4
+     - about 270
+     - ``make trim`` of 2026-12-20: 33 hd runs took 8,786 s of CPU, nine side by side
+       on eight cores
    * - hd_nyquist
      - as hd, with 15 cycles of the sine in 32 conversions (9.375 MHz)
-     - 240 (loaded machine, see below)
+     - 240
+     - ``signoff sim`` at tt with all cores busy
    * - gain_agreement
      - the hd deck at the stored code and the stage ramp, two runs side by side
-     - 559 (loaded machine, see below)
+     - 559
+     - ``signoff sim`` at tt with all cores busy
    * - trim
-     - bisection on the signed third harmonic, 8 hd runs at tt
-     - 201
-   * - cm_sweep
-     - 5 hd runs (estimate)
-     - about 130
-   * - sweep
-     - 64 hd runs (estimate)
-     - about 1700
+     - the signed third harmonic at codes 0 and 63, then three rounds of three codes
+     - 2,930 a corner, 1,182 s of wall time for all three
+     - ``make trim`` of 2026-12-20
+   * - amp (``signoff/cdl_amp.toml``)
+     - 450 ns, the extracted amplifier alone
+     - 15
+     - ``signoff sim`` at tt
+   * - stage, offset, noise, capture
+     - the whole stage on its ramp, one mismatch sample, .noise, 100 ns of the capture
+     - 78, 4.5, 1.3 and 6.4 on the first chain
+     - ``/usr/bin/time`` around ``signoff sim`` on the schematic netlists; not measured
+       again alone
 
-The hd_nyquist and gain_agreement lines were measured at tt after both comparators and the
-ladder joined the chain benches, while other simulations kept all eight cores busy. In the
-same conditions the hd bench on that chain took 226 to 248 s, about nine times its line
-above, which was measured on a quiet machine without the comparators. How much of that
-comes from the load and how much from the comparators' fast edges was not measured.
-
-In the CI run of 2026-12-20 (``make test`` in a fresh clone, with the core count left to
-``signoff``), the rows took 161 s and the fault 79 s of wall time. The mismatch rows run
-16 hd samples and 30 offset samples at tt.
-
-The project rows ``hd2_mismatch_corners`` and ``offset_sigma_corners`` run the same samples
-at ss_cold and ff_hot, which adds 32 hd runs and 60 offset runs to the CI run. The 30 offset
-samples at ss_cold (``signoff sim signoff/viodeg.toml offset --corner ss_cold -j 3``) took
-3 min 25 s of wall time and 527 s of CPU time, about 18 s a sample, while other simulations
-shared the machine.
+{{CI_TIME}}
 
 Drawn amplifier
 ---------------
