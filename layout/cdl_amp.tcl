@@ -25,25 +25,15 @@ proc bbox_um {} {
 }
 
 # Draw vias centred on a point
-proc via1 {x y} {
-    box values [on_grid [expr {$x - 0.13}]]um [on_grid [expr {$y - 0.13}]]um [on_grid [expr {$x + 0.13}]]um [on_grid [expr {$y + 0.13}]]um
-    sky130::via1_draw
+proc via_at {kind half x y} {
+    box values [on_grid [expr {$x - $half}]]um [on_grid [expr {$y - $half}]]um [on_grid [expr {$x + $half}]]um [on_grid [expr {$y + $half}]]um
+    sky130::${kind}_draw
 }
 
-proc via2 {x y} {
-    box values [on_grid [expr {$x - 0.14}]]um [on_grid [expr {$y - 0.14}]]um [on_grid [expr {$x + 0.14}]]um [on_grid [expr {$y + 0.14}]]um
-    sky130::via2_draw
-}
-
-proc via3 {x y} {
-    box values [on_grid [expr {$x - 0.2}]]um [on_grid [expr {$y - 0.2}]]um [on_grid [expr {$x + 0.2}]]um [on_grid [expr {$y + 0.2}]]um
-    sky130::via3_draw
-}
-
-proc via4 {x y} {
-    box values [on_grid [expr {$x - 0.6}]]um [on_grid [expr {$y - 0.6}]]um [on_grid [expr {$x + 0.6}]]um [on_grid [expr {$y + 0.6}]]um
-    sky130::via4_draw
-}
+proc via1 {x y} { via_at via1 0.13 $x $y }
+proc via2 {x y} { via_at via2 0.14 $x $y }
+proc via3 {x y} { via_at via3 0.2 $x $y }
+proc via4 {x y} { via_at via4 0.6 $x $y }
 
 # Step down from metal 5 to metal 3 at a point
 proc stack53 {x y} {
