@@ -141,6 +141,16 @@ proc mos {type w l nf x gnet nets} {
     reach gate $row:$gnet $rx
 }
 
+# Place devices left to right from a cursor, 0.8 um apart, and return the cursor after them
+proc in_a_row {cursor devices} {
+    foreach {type w l nf gnet nets} $devices {
+        set width [mos_width $type $w $l $nf]
+        mos $type $w $l $nf [expr {$cursor + $width / 2.0}] $gnet $nets
+        set cursor [expr {$cursor + $width + 0.8}]
+    }
+    return $cursor
+}
+
 # Return a device's diffusion width
 proc mos_width {type w l nf} {
     global cells
@@ -281,28 +291,20 @@ set row_base $row2_base
 set cursor -10.0
 tap p $cursor VSS
 set cursor [expr {$cursor + 1.0}]
-foreach {type w l nf gnet nets} {
+set cursor [in_a_row $cursor {
     sky130_fd_pr__nfet_01v8 0.42 0.15 1 PHA {VSS PHAN}
     sky130_fd_pr__nfet_01v8 1 0.15 1 PHAN {VSS PHAB}
     sky130_fd_pr__nfet_01v8 4 0.15 1 PHR {VSS PHRB}
-    sky130_fd_pr__nfet_01v8 2 0.15 1 PHRB {VSS PHRD}} {
-    set width [mos_width $type $w $l $nf]
-    mos $type $w $l $nf [expr {$cursor + $width / 2.0}] $gnet $nets
-    set cursor [expr {$cursor + $width + 0.8}]
-}
+    sky130_fd_pr__nfet_01v8 2 0.15 1 PHRB {VSS PHRD}}]
 tap p $cursor VSS
 set cursor [expr {$cursor + 2.0}]
 set well_start $cursor
 set cursor [expr {$cursor + 0.5}]
-foreach {type w l nf gnet nets} {
+set cursor [in_a_row $cursor {
     sky130_fd_pr__pfet_01v8 4 0.15 1 PHRB {PHRD VDD}
     sky130_fd_pr__pfet_01v8 8 0.15 1 PHR {PHRB VDD}
     sky130_fd_pr__pfet_01v8 2 0.15 1 PHAN {PHAB IBIAS}
-    sky130_fd_pr__pfet_01v8 0.84 0.15 1 PHA {PHAN VDD}} {
-    set width [mos_width $type $w $l $nf]
-    mos $type $w $l $nf [expr {$cursor + $width / 2.0}] $gnet $nets
-    set cursor [expr {$cursor + $width + 0.8}]
-}
+    sky130_fd_pr__pfet_01v8 0.84 0.15 1 PHA {PHAN VDD}}]
 tap n [expr {$cursor + 0.2}] VDD 4.0
 set cursor [expr {$cursor + 0.9}]
 rect nwell [expr {$well_start - 0.4}] [expr {$row_base - 0.6}] $cursor [expr {$row_base + 9.0}]
