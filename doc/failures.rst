@@ -276,3 +276,20 @@ Chain benches without the comparators
    into PH2 is 0.75 mV higher on average (2.74 against 1.99 mV, up to 4.2 mV) at ss_cold
    and only 0.02 mV higher at ff_hot. The DAC flips turned out not to be the source (see
    Short dummy charge at large inputs).
+
+First conversions after the start
+   On the extracted amplifier the stage ramp read 2.05 LSB at tt and 2.40 LSB at ss_cold,
+   all of it in the first two conversions after the one warm-up period (2.05, 0.65, then
+   0.04 LSB at tt), with every later conversion within 0.42 LSB. The cascode gate line
+   charges from the IBIAS node at every PHA rise, so VB sags from its operating-point
+   value to a periodic level over about three conversions, and the first conversions are
+   sampled on the way. The drawn line's wiring made the sag larger than on the schematic.
+   The ramp now starts after four warm-up periods (0.41 LSB at tt), and a supply for the
+   cascode gates that does not load IBIAS is an open item.
+
+Search time
+   The first code search on the extracted amplifier with the comparators on the chain
+   stopped at signoff's 30-minute limit for a command bench: eight bisection steps of
+   about five minutes each, one after the other. The search now tries three codes of the
+   bracket at once, 11 runs in 4 rounds, and the trim bench has a 60-minute limit; the
+   three corners took 20 minutes.
