@@ -233,7 +233,7 @@ unless a row says extracted.
      - Project row hd2_layout at -70 dBc on the extracted amplifier without mismatch. The
        drawn amplifier first read -68 to -69 dBc: the input gate tracks and the load MIM
        contacts were not mirrored (1.1 fF and 0.75 fF between the halves). After the fix
-       it reads about -72 to -74 dBc. The rest comes from the cascode gate line's charge,
+       it reads -73.5 to -75.2 dBc (CI run). The rest comes from the cascode gate line's charge,
        which is drawn from the IBIAS node at every conversion (an ideal copy of IBIAS
        feeding it gave -88.5 dBc), and is left as it is.
      - project row hd2_layout; fault ``tests/faults/detoured_output.patch`` (14 fF on
