@@ -50,8 +50,8 @@ def search(evaluate, low=CODES[0], high=CODES[-1], many=None, ways=4):
 def main():
     header, netlist, folder = deck.signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    best, tried = search(lambda code: hd_runs.hd_at(code, header, netlist, folder),
-                         many=lambda codes: hd_runs.hd_many([(code, 0.9) for code in codes], header, netlist, folder))
+    best, tried = search(None, many=lambda codes: hd_runs.hd_many([(code, 0.9) for code in codes],
+                                                                 header, netlist, folder))
 
     # keep the record where make trim collects it
     os.makedirs(os.path.join(deck.ROOT, "build", "trim"), exist_ok=True)
