@@ -1,0 +1,21 @@
+# Sweep code list tests
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+import measure  # noqa: E402
+import sweep  # noqa: E402
+
+
+def test_sweep_codes():
+    assert sweep.sweep_codes(1, 35) == list(range(64))
+    codes = sweep.sweep_codes(8, 35)
+    assert codes == [0, 8, 16, 24, 32, 33, 34, 35, 36, 37, 40, 48, 56, 63]
+    assert sweep.sweep_codes(8, 63)[-3:] == [61, 62, 63]
+    with pytest.raises(measure.MeasureError):
+        sweep.sweep_codes(0, 35)

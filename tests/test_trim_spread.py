@@ -1,0 +1,111 @@
+# Mismatch re-trim tests
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+import measure  # noqa: E402
+import trim_spread  # noqa: E402
+
+
+def linear_a3(null, slope=1.0):
+    """Runner of a cubic term crossing zero at a fractional code, with the codes it was asked for."""
+    asked = []
+
+    def many(codes):
+        asked.append(list(codes))
+        return [{"a3": slope * (code - null) * 1e-4, "hd3_dbc": -80 + 20 * abs(code - null) / 3}
+                for code in codes]
+    return many, asked
+
+
+@pytest.mark.parametrize("null,center,best", [(35.3, 35, 35), (33.6, 35, 34), (38.9, 35, 39), (36.5001, 35, 37)])
+def test_search_near_finds_nearest_code(null, center, best):
+    many, asked = linear_a3(null)
+    found, tried = trim_spread.search_near(many, center)
+    assert found == best
+    assert trim_spread.null_code(tried) == pytest.approx(null, abs=1e-9)
+    assert len(tried) <= 6
+    assert len(asked) == 2
+
+
+@pytest.mark.parametrize("slope", [1.0, -1.0])
+def test_search_near_either_slope(slope):
+    many, _ = linear_a3(21.7, slope)
+    found, tried = trim_spread.search_near(many, 20)
+    assert found == 22
+    assert trim_spread.null_code(tried) == pytest.approx(21.7)
+
+
+def test_search_near_outside_bracket():
+    """A null far from the stored code falls back to the whole range."""
+    many, _ = linear_a3(50.2)
+    found, tried = trim_spread.search_near(many, 20)
+    assert found == 50
+    assert trim_spread.null_code(tried) == pytest.approx(50.2)
+
+
+def test_search_near_edge_of_range():
+    many, _ = linear_a3(1.4)
+    found, _ = trim_spread.search_near(many, 2)
+    assert found == 1
+
+
+def test_null_code_needs_neighbours():
+    tried = {30: {"a3": 1e-4}, 34: {"a3": -1e-4}}
+    with pytest.raises(measure.MeasureError):
+        trim_spread.null_code(tried)
+
+
+def test_null_code_unequal_sides():
+    """A zero three quarters of the way from 30 to 31, with the signs in both orders."""
+    assert trim_spread.null_code({30: {"a3": 3e-4}, 31: {"a3": -1e-4}}) == pytest.approx(30.75)
+    assert trim_spread.null_code({30: {"a3": -3e-4}, 31: {"a3": 1e-4}}) == pytest.approx(30.75)
+
+
+def test_no_null_in_range_fails():
+    many, _ = linear_a3(80.0)
+    with pytest.raises(measure.MeasureError):
+        trim_spread.search_near(many, 35)
+
+
+def write_record(folder, name, line):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(line + "\ncode 30 a3 +1e-4\n")
+    return path
+
+
+def test_spread_summary(tmp_path):
+    import spread_report
+    write_record(tmp_path, "a.txt", "corner tt temp 27 sample mismatch seed 1 amplifier extracted stored 35 best 33 null 33.20")
+    write_record(tmp_path, "b.txt", "corner tt temp 27 sample mismatch seed 2 amplifier extracted stored 35 best 39 null 38.70")
+    write_record(tmp_path, "c.txt", "corner tt temp 0 sample mismatch seed 1 amplifier extracted stored 35 best 30 null 30.10")
+    records = [spread_report.read_record(os.path.join(tmp_path, name)) for name in ("a.txt", "b.txt", "c.txt")]
+    rows = {(row["corner"], row["temp"]): row for row in spread_report.summary(records)}
+    assert rows[("tt", 27.0)]["samples"] == 2
+    assert rows[("tt", 27.0)]["spread"] == pytest.approx(5.5)
+    assert rows[("tt", 27.0)]["codes_below"] == pytest.approx(33.2)
+    assert rows[("tt", 27.0)]["codes_above"] == pytest.approx(63 - 38.7)
+    assert rows[("tt", 0.0)]["spread"] == 0
+
+
+def test_spread_garbled_record_fails(tmp_path):
+    import spread_report
+    path = write_record(tmp_path, "bad.txt", "corner tt temp 27 sample mismatch seed 1 stored 35 best x")
+    with pytest.raises(measure.MeasureError):
+        spread_report.read_record(path)
+    path = write_record(tmp_path, "bad2.txt", "corner tt temp 27 sample mismatch seed 1 amplifier extracted stored 35 best x null 3")
+    with pytest.raises(measure.MeasureError):
+        spread_report.read_record(path)
+
+
+def test_spread_no_records_fails(tmp_path):
+    import spread_report
+    with pytest.raises(measure.MeasureError):
+        spread_report.main(str(tmp_path), str(tmp_path / "out"))
+
