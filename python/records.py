@@ -22,5 +22,5 @@ def run_label():
     if not corner:
         raise deck.DeckError("SIGNOFF_CORNER is not set")
     temp = os.environ.get("SIGNOFF_TEMP", "")
-    seed = os.environ.get("SIGNOFF_SEED", "")
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
     return corner, temp, seed
