@@ -1,16 +1,7 @@
 * Stage supplies, references and bias pins
 
 * The deck sets the parameter code before including this.
+.include $ROOT/benches/lib/rails.spice
 .include $ROOT/benches/lib/pins.spice
-
-vvdd vdd 0 {vdd}
-vrefp refp_src 0 1.4
-rrefp refp_src vrefp 25
-vrefn refn_src 0 0.4
-rrefn refn_src vrefn 25
-
-* bandgap current, proportional to absolute temperature, drawn from VDD
-biref vdd iref I = 10u*(temper+273.15)/300.15
-rirefo vdd iref 50Meg
 
 xcode code0 code1 code2 code3 code4 code5 0 code_pins code={code}
