@@ -297,5 +297,6 @@ unless a row says extracted.
      - A code change takes the bias away for microseconds, because each bit switches its
        units' gates between VDD and pbias.
      - serious
-     - Not built yet.
-     - open item code_step
+     - Every unit gate stays on pbias, and each bit steers its units' current to IOUT or
+       to a dump held near IOUT's level, so a code change moves no gate charge.
+     - code_step bench, a step from 29 to 33 (row code_step)

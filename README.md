@@ -53,13 +53,14 @@ corner from the limit.
 | HD3 near Nyquist at tt (stretch) | at most -70 dBc | -69.5 | | | | missed by 0.5 dB (stretch, gates nothing) |
 | hd bench gain against the ramp's fitted gain | at most 0.5% | 0.35 | 0.11 | 0.47 | 0.03% | met |
 | Capture holds against a decision 6 ns after the PH2 rise | 0 changes | 0 | 0 | 0 | | met |
+| Conversions until the gain holds within 0.1% after a code step from 29 to 33 (`signoff sim` on commit d8a612d) | at most 5 | 4 | 5 | 4 | 0 conversions at ss_cold | met |
 | Model gain against the transistors | at most 1.5% | | | | | model not built |
 | Model SNDR, 9-bit ideal backend, ss_cold | at least 58 dB | | | | | model not built |
 
 The drawn amplifier's configuration ends in `SIGNOFF PASS` (DRC, LVS, extraction and the
 settling row). The stage's configuration ends in `SIGNOFF OPEN`. The stage is not
 signed off while the two model rows and the items in `signoff/pending` stand: the model,
-its fault and the datasheet, the code-step and comparator-mismatch benches, the trim
+its fault and the datasheet, the comparator-mismatch bench, the trim
 spread records, the crossed corners on the extracted amplifier, the 1% gain margin at
 ss_cold, and the cascode gate line's charge drawn from IBIAS.
 
