@@ -48,6 +48,10 @@ what it did on the first chain. The table gives CPU seconds for one run at tt.
      - 78, 4.5, 1.3 and 6.4 on the first chain
      - ``/usr/bin/time`` around ``signoff sim`` on the schematic netlists; not measured
        again alone
+   * - code_step
+     - the whole stage, 20 conversions at code 29 and 40 at code 33
+     - 648 at ss_cold
+     - ``/usr/bin/time`` around ``signoff sim`` with other runs on the machine
 
 In the CI run of 2026-12-20 (``.ci/run`` in a fresh clone of commit 6f47bb1 with an empty
 HOME, eight cores, the core count left to ``signoff``), the whole run took 3,887 s of wall
@@ -77,6 +81,21 @@ used: 15.43 uA at tt, 16.68 uA at ss_cold and 15.22 uA at ff_hot.
 
 One ``amp`` run (450 ns) takes about 15 s of CPU time at tt, and ``signoff extract
 signoff/cdl_amp.toml cdl_amp`` about 4.5 s.
+
+Code step
+---------
+
+``benches/code_step.sp`` runs the whole stage into the next stage's load while CODE
+steps from 29 to 33 at 1.0 us, the start of conversion 20, with 3 ns edges through
+1 kohm on each pin. The input alternates between -0.1 V and +0.1 V differential through
+50 ohm per side, inside both thresholds, so every decision is zero, and the run goes on
+for 40 conversions after the step. ``python/post_code_step.py`` fits the residue's gain
+and offset against the input over the last eight conversions before the step
+(``gain_before``) and over the last eight of the run (``gain_after``). The gain of each
+conversion after the step is its residue less that final offset, over its input.
+``settle_conversions`` counts the conversions from the step until every later gain lies
+within 0.1% of the mean of the last eight, and a run whose last eight still spread
+beyond that band reads the full 40.
 
 Numerical floor
 ---------------

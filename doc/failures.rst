@@ -246,6 +246,19 @@ DAC gain error
    NMOS channel-length modulation with 0.12 V of drain mismatch gave -0.5% of gain error.
    L = 8 um NMOS devices fixed it.
 
+Bias lost on a code change
+   Each bit switched its units' gates between VDD and pbias, so a code change during
+   operation shared the charge of up to 32 unit gates (about 1.8 pF) with pbias, which
+   only the 1.25 uA of the diode branch restores. On the code_step bench at tt, a step
+   from 29 to 33 took the gain from 1.834 to 0.73 within eight conversions, and 40
+   conversions later it read 1.863, still 0.7% below the 1.875 that code 33 gives once
+   settled. Every unit gate now stays on pbias, and each bit steers its units' current to
+   IOUT or to a dump through two PMOS switches. The dump load is a third-scale copy of the
+   amplifier's bias input, so the dump sits near IOUT's level and a steered unit's drain
+   barely moves. The gain now holds within 0.1% after 4 conversions at tt, 5 at ss_cold
+   and 4 at ff_hot. What remains is the settling of the amplifier's bias node VB, whose
+   error halves about every conversion.
+
 Stage and testbenches
 ---------------------
 
