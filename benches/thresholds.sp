@@ -32,11 +32,12 @@ rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
 * Search each window of +-span around its threshold on a grid of step. A bisection
-* finds the two neighbouring levels that read apart, and a rising staircase from run_in
-* levels below them to run_in levels above crosses the threshold again. Only the
-* staircase is measured, because the bisection's jumps leave a decision history that
-* moves the threshold by some tens of microvolts. search=0 runs the whole window as one
-* staircase in place of the bisection.
+* finds the two neighbouring levels that read apart. A rising staircase then starts
+* run_in levels below them and ends run_in levels past its first reading above the
+* threshold; it starts lower again if its first level already reads above. Only the
+* staircase is measured, because the start-up and the decision history move a
+* comparator's threshold by some tenths of a millivolt, which can mislead the
+* bisection. search=0 runs each whole window as one staircase in place of the bisection.
 .param threshold=125m
 .param span=40m
 .param step=0.5m
@@ -56,10 +57,7 @@ save v(vinp) v(vinn) v(high) v(low) v(vdd)
 * size the run for the longest search
 let grid = 2*floor(span/step + 0.5) + 1
 let tests = ceil(log(grid + 1)/log(2))
-let longest = warm + 2*(tests + 2*run_in + 2)
-if search eq 0
-  let longest = warm + 2*grid
-end
+let longest = warm + 2*(tests + grid + 2)
 let stop_time = (longest + 1)*50n
 let tested = vector(longest)
 let high_at = vector(longest)
@@ -72,10 +70,12 @@ let side = 0
 let lower = -1
 let upper = grid
 let index = floor((lower + upper)/2)
-let stair_last = -1
+let stair = 0
+let seen_below = 0
+let past = -1
 if search eq 0
   let index = 0
-  let stair_last = grid - 1
+  let stair = 1
 end
 let level = threshold - span + index*step
 alter vlevel dc = $&level
@@ -95,15 +95,16 @@ while running
   let tested[rows] = conversion
   let high_at[rows] = high_now
   let low_at[rows] = low_now
-  let stair_at[rows] = stair_last ge 0
+  let stair_at[rows] = stair
   let rows = rows + 1
   let below = high_now lt supply/2
   if side eq 1
     let below = low_now gt supply/2
   end
+  let done = 0
 
-  * narrow the bracket, or step the staircase
-  if stair_last < 0
+  * narrow the bracket, and start the staircase once it is one step wide
+  if stair eq 0
     if below
       let lower = index
     else
@@ -115,17 +116,42 @@ while running
       if index < 0
         let index = 0
       end
-      let stair_last = upper + run_in
-      if stair_last > grid - 1
-        let stair_last = grid - 1
-      end
+      let stair = 1
     end
   else
+    * step the staircase, or start it two levels lower if it began above the threshold
+    if below
+      let seen_below = 1
+      if past ge 0
+        let past = past + 1
+      end
+    else
+      if seen_below
+        let past = past + 1
+      else
+        if index > 0
+          let previous = rows - 1
+          let stair_at[previous] = 0
+          let index = index - 3
+          if index < 0
+            let index = -1
+          end
+        else
+          let done = 1
+        end
+      end
+    end
     let index = index + 1
+    if search and past ge run_in
+      let done = 1
+    end
+    if index > grid - 1
+      let done = 1
+    end
   end
 
   * move to the lower window after the upper one's staircase, then finish
-  if stair_last >= 0 and index > stair_last
+  if done
     if side eq 1
       let running = 0
     else
@@ -133,10 +159,12 @@ while running
       let lower = -1
       let upper = grid
       let index = floor((lower + upper)/2)
-      let stair_last = -1
+      let stair = 0
+      let seen_below = 0
+      let past = -1
       if search eq 0
         let index = 0
-        let stair_last = grid - 1
+        let stair = 1
       end
     end
   end
