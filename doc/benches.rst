@@ -43,6 +43,12 @@ what it did on the first chain. The table gives CPU seconds for one run at tt.
      - 450 ns, the extracted amplifier alone
      - 15
      - ``signoff sim`` at tt
+   * - thresholds
+     - two warm-up conversions, then a bisection and a short rising staircase in each
+       window, about 25 conversions
+     - 75
+     - ``signoff sim`` at tt without mismatch, alone; 73 to 79 a run in the 30-sample
+       runs of each corner (their user time over 30)
    * - stage, offset, noise, capture
      - the whole stage on its ramp, one mismatch sample, .noise, 100 ns of the capture
      - 78, 4.5, 1.3 and 6.4 on the first chain
@@ -77,6 +83,70 @@ used: 15.43 uA at tt, 16.68 uA at ss_cold and 15.22 uA at ff_hot.
 
 One ``amp`` run (450 ns) takes about 15 s of CPU time at tt, and ``signoff extract
 signoff/cdl_amp.toml cdl_amp`` about 4.5 s.
+
+Comparator thresholds
+---------------------
+
+``benches/thresholds.sp`` holds both StrongARMs and the threshold ladder connected as in
+the stage, with the sampler that their decisions drive, on the stage's phases. The input
+reaches VINP and VINN through 50 ohm per side and the references come through 25 ohm.
+VB is held at 0.62 V through 1 kohm, because the amplifier is not on the bench.
+``python/post_thresholds.py`` prints each transition point in mV of differential input
+(``threshold_hi_mv``, ``threshold_lo_mv``), its signed error against +125 mV and -125 mV,
+and ``error_worst_mv``, the larger magnitude of the two errors. The row
+comparator_thresholds holds ``error_worst_mv`` within 30 mV in 30 seeded mismatch
+samples at every corner.
+
+Each window covers +-40 mV around its threshold on a 0.5 mV grid. The deck's control
+section stops the transient 29 ns into every conversion, reads the captured decisions and
+sets the next input level. After two warm-up conversions a bisection finds two
+neighbouring levels that read apart, and a rising staircase then runs from one level
+below them to one level past its first reading above the threshold. The transition
+point is the midpoint between the staircase's last level that read below and its first
+that read above. A window in which the staircase does not cross, or crosses more than
+once, fails the run.
+
+Only the staircase is measured, because the threshold moves with the start-up and with
+the comparator's recent decisions. On a copy of the deck with 0.05 mV steps at tt without
+mismatch, HIGH crosses at 124.23 mV on a rising staircase and at 124.18 mV on a falling
+one. In sample 4 at ss_cold HIGH read set at 125.0 mV in the first three conversions but
+clear up to 125.5 mV on the staircase. The staircase therefore runs on past its bracket
+when it has not crossed, and starts two levels lower when its first level already reads
+above.
+
+You can run a plain staircase over both windows with ``--at search=0`` (324
+conversions). At tt without mismatch it gives the same transition points as the search
+and takes 936 s of CPU time, so the row runs the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without mismatch, upper and lower error (mV)
+     - Upper error over 30 samples, worst, mean, sigma (mV)
+     - Lower error over 30 samples, worst, mean, sigma (mV)
+     - ``error_worst_mv``, worst of 30 (mV)
+   * - tt
+     - -0.75, +0.75
+     - -9.25, -1.28, 4.19
+     - -12.25, +0.68, 5.49
+     - 12.25
+   * - ss_cold
+     - -0.25, +0.25
+     - -9.75, -1.28, 4.22
+     - -12.25, +0.53, 5.50
+     - 12.25
+   * - ff_hot
+     - -0.75, +0.75
+     - -9.25, -1.52, 4.29
+     - -12.25, +0.87, 5.57
+     - 12.25
+
+The worst sample is the same one (sample 18) at every corner. Without mismatch both
+transition points lie 0.25 to 0.75 mV inside +-125 mV. With ideal sources at 962.5 mV and
+837.5 mV in place of the ladder (a copy of the deck at tt), HIGH crosses at 126.08 mV.
+The comparators' kickback on the ladder's taps therefore lowers the threshold by about
+1.85 mV, and the comparators with their input path raise it by about 1.1 mV.
 
 Numerical floor
 ---------------
