@@ -13,7 +13,7 @@ export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout layout-png test pytest signoff pending sim trim sweep cm-sweep corners-extra crossed floor clean
+.PHONY: all deps netlist layout layout-png test pytest model signoff pending sim trim sweep cm-sweep corners-extra crossed floor clean
 
 all: netlist
 
@@ -54,6 +54,15 @@ pytest: deps
 	@echo "pytest: measurement code"
 	$(PYTHON) -m pytest -q tests
 
+# self-checking run of the stage model in Icarus
+MODEL_SOURCES := model/viodeg_stage.sv model/viodeg_stage_tb.sv
+
+model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	@echo "model: self-checking testbench"
+	iverilog -g2012 -Wall -s viodeg_stage_check -o build/model/check.vvp $(MODEL_SOURCES)
+	vvp -n build/model/check.vvp
+
 # whole sign-off, then the open items
 signoff: netlist layout
 	@status=0; \
@@ -66,7 +75,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-test: deps netlist layout pytest signoff
+test: deps netlist layout pytest model signoff
 
 # stage ramp at typical, with its plot
 sim: deps netlist layout
