@@ -133,6 +133,81 @@ def settling_error_mv(early, final):
     return float(np.max(np.abs(early - final))) * 1e3
 
 
+def sndr_db(samples, cycles):
+    """Signal to noise and distortion of a coherently sampled sine: the fundamental's two
+    bins against every other bin but DC, in dB."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 16:
+        raise MeasureError(f"{count} samples are too few for an SNDR")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("a sample is not finite")
+    if not 0 < cycles < count / 2 or math.gcd(cycles, count) != 1:
+        raise MeasureError(f"{cycles} cycles in {count} samples is not a coherent sine below Nyquist")
+    power = np.abs(np.fft.fft(samples)) ** 2
+    signal = power[cycles] + power[count - cycles]
+    rest = float(np.sum(power[1:])) - signal
+    if signal == 0:
+        raise MeasureError("the fundamental is zero")
+    if rest <= 0:
+        raise MeasureError("the record holds no noise or distortion to compare with")
+    return 10 * math.log10(signal / rest)
+
+
+def quantise(values, bits, full_scale):
+    """Ideal mid-rise quantiser of 2^bits levels over full_scale centred on zero, clipping
+    beyond it."""
+    if bits < 1 or not full_scale > 0:
+        raise MeasureError(f"a quantiser needs bits >= 1 and a positive full scale, not {bits} and {full_scale}")
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value to quantise is not finite")
+    step = full_scale / 2 ** bits
+    codes = np.clip(np.floor(values / step), -2 ** (bits - 1), 2 ** (bits - 1) - 1)
+    return (codes + 0.5) * step
+
+
+def ideal_backend(code, residue, gain, bits=9):
+    """The stage's output through an ideal backend: D x 250 mV plus the residue quantised
+    over its 1 V range and divided by the gain correction."""
+    if not gain > 0:
+        raise MeasureError(f"gain correction {gain} is not positive")
+    code = np.asarray(code)
+    residue = np.asarray(residue, dtype=float)
+    if code.shape != residue.shape or len(residue) == 0:
+        raise MeasureError("the backend needs equal, non-empty decision and residue lists")
+    if not np.all(np.isin(code, (-1, 0, 1))):
+        raise MeasureError("a decision is not -1, 0 or +1")
+    return DAC_STEP_V * code + quantise(residue, bits, 2 * RESIDUE_CLIP_V) / gain
+
+
+def transition_v(vin, above):
+    """Input at which a decision turns on along a rising list of inputs: the lower edge of
+    the list plus the width of every point that reads below. A clean step gives the midpoint
+    of its two neighbours, and a chattering one the point of equal counts."""
+    vin = np.asarray(vin, dtype=float)
+    above = np.asarray(above, dtype=bool)
+    if len(vin) < 3 or len(vin) != len(above):
+        raise MeasureError("a transition needs at least three inputs, each with a decision")
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("the inputs do not rise")
+    if above[0] or not above[-1]:
+        raise MeasureError("the decision does not turn on inside the inputs")
+    edges = np.concatenate(([1.5 * vin[0] - 0.5 * vin[1]], (vin[1:] + vin[:-1]) / 2,
+                            [1.5 * vin[-1] - 0.5 * vin[-2]]))
+    return float(edges[0] + np.sum(np.diff(edges)[~above]))
+
+
+def spread_error_pct(values, expected_sigma):
+    """Standard deviation of a record against the expected one, in percent of the latter."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 100:
+        raise MeasureError(f"{len(values)} values are too few for a spread")
+    if not expected_sigma > 0:
+        raise MeasureError(f"expected spread {expected_sigma} is not positive")
+    return 100 * abs(float(np.std(values, ddof=1)) / expected_sigma - 1)
+
+
 def worst_signed(values):
     """The value farthest from zero, with its sign."""
     values = np.asarray(values, dtype=float)

@@ -285,3 +285,107 @@ def test_post_script_fails_without_figures(tmp_path):
     result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# SNDR, quantiser, backend, transitions, spread
+
+def test_sndr_known_spur_and_factor_two():
+    count, cycles = 1024, 13
+    signal = tone(cycles, 0.5, count)
+    assert measure.sndr_db(signal + tone(100, 0.5e-3, count), cycles) == pytest.approx(60.0, abs=1e-9)
+    assert measure.sndr_db(signal + tone(100, 1e-3, count), cycles) == pytest.approx(20 * math.log10(500), abs=1e-9)
+    # DC is left out
+    assert measure.sndr_db(signal + 0.3 + tone(100, 0.5e-3, count), cycles) == pytest.approx(60.0, abs=1e-9)
+
+
+def test_sndr_white_noise_known_sigma():
+    count, cycles = 4096, 401
+    noise = np.random.default_rng(7).normal(0, 1e-3, count)
+    expected = 10 * math.log10(0.5 ** 2 / 2 / np.var(noise))
+    assert measure.sndr_db(tone(cycles, 0.5, count) + noise, cycles) == pytest.approx(expected, abs=0.05)
+
+
+def test_sndr_rejects_bad_records():
+    signal = tone(13, 0.5, 1024)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(signal, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(signal, 600)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(signal[:8], 3)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(signal, 13)
+    garbled = signal.copy()
+    garbled[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(garbled + tone(100, 1e-3, 1024), 13)
+
+
+def test_quantise_levels_and_clipping():
+    step = 1.0 / 512
+    got = measure.quantise([0.0, 0.4 * step, -0.4 * step, 1.6 * step, 0.7, -0.7], 9, 1.0)
+    assert list(got) == pytest.approx([0.5 * step, 0.5 * step, -0.5 * step, 1.5 * step, 0.5 - step / 2, -0.5 + step / 2])
+    with pytest.raises(measure.MeasureError):
+        measure.quantise([0.1], 0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.quantise([np.nan], 9, 1.0)
+
+
+def test_quantised_sine_sndr_is_ideal():
+    # a full-scale sine through an ideal N-bit quantiser reads 6.02 N + 1.76 dB
+    count, cycles = 4096, 401
+    got = measure.sndr_db(measure.quantise(tone(cycles, 0.4999, count), 9, 1.0), cycles)
+    assert got == pytest.approx(6.02 * 9 + 1.76, abs=0.5)
+    got = measure.sndr_db(measure.quantise(tone(cycles, 0.4999, count), 8, 1.0), cycles)
+    assert got == pytest.approx(6.02 * 8 + 1.76, abs=0.5)
+
+
+def test_ideal_backend_rebuilds_input():
+    vin = np.array([-0.45, -0.2, 0.0, 0.1, 0.3, 0.49])
+    code = np.where(vin > 0.125, 1, np.where(vin < -0.125, -1, 0))
+    residue = 1.9 * (vin - 0.25 * code)
+    rebuilt = measure.ideal_backend(code, residue, 1.9)
+    assert np.max(np.abs(rebuilt - vin)) <= 0.5 / 512 / 1.9 + 1e-15
+    # a DAC step 10% off shows as 25 mV at each D = +-1 point
+    wrong = measure.ideal_backend(code, 1.9 * (vin - 0.275 * code), 1.9)
+    assert np.max(np.abs(wrong - vin)) == pytest.approx(0.025, abs=0.5 / 512 / 1.9)
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_backend(code, residue, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_backend(2 * code, residue, 1.9)
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_backend(code[:3], residue, 1.9)
+
+
+def test_transition_clean_step_and_chatter():
+    vin = 0.117 + 0.001 * np.arange(17)
+    assert measure.transition_v(vin, vin > 0.1284) == pytest.approx(0.1285)
+    assert measure.transition_v(vin, vin > 0.1216) == pytest.approx(0.1215)
+    # one reading either side of the step moves the estimate by nothing
+    chatter = vin > 0.1254
+    chatter[7], chatter[9] = True, False
+    assert measure.transition_v(vin, chatter) == pytest.approx(0.1255)
+
+
+def test_transition_rejects_missing_step_and_bad_order():
+    vin = 0.117 + 0.001 * np.arange(17)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_v(vin, vin > 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_v(vin, vin > 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_v(vin[::-1], vin[::-1] > 0.125)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_v(vin, (vin > 0.125)[:5])
+
+
+def test_spread_known_sigma_and_factor_two():
+    record = np.random.default_rng(3).normal(0.01, 2e-4, 4096)
+    assert measure.spread_error_pct(record, 2e-4) < 3
+    assert measure.spread_error_pct(record, 1e-4) == pytest.approx(100, abs=3)
+    assert measure.spread_error_pct(record, 4e-4) == pytest.approx(50, abs=2)
+    assert measure.spread_error_pct(np.zeros(4096) + 0.01, 2e-4) == pytest.approx(100)
+    with pytest.raises(measure.MeasureError):
+        measure.spread_error_pct(record[:10], 2e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.spread_error_pct(record, 0.0)
