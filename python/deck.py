@@ -61,8 +61,18 @@ def run(title, body_lines, folder, header, netlist):
     if result.returncode != 0:
         raise DeckError(f"ngspice failed in {folder} (exit {result.returncode})")
     with open(os.path.join(folder, "run.log")) as log:
-        text = log.read()
+        marker = reported_error(log.read())
+    if marker:
+        raise DeckError(f"ngspice reported '{marker}' in {folder}/run.log")
+    return folder
+
+
+def reported_error(text):
+    """The first error marker in an ngspice log, or None. A deck that searches steps its
+    transient with stop conditions, and ngspice logs each stop as a paused analysis, so
+    that line alone is let through."""
+    text = "\n".join(line for line in text.split("\n") if line.strip() != "doAnalyses: pause requested")
     for marker in ("Error", "error:", "Timestep too small", "doAnalyses: "):
         if marker in text:
-            raise DeckError(f"ngspice reported '{marker.strip()}' in {folder}/run.log")
-    return folder
+            return marker.strip()
+    return None

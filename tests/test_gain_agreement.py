@@ -61,3 +61,10 @@ def test_command_fails_outside_signoff():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "not run by signoff" in result.stderr
+
+
+def test_log_errors_pass_a_paused_search():
+    assert deck.reported_error("Reference value : 1e-9\ndoAnalyses: pause requested\n\ntran simulation interrupted\n") is None
+    assert deck.reported_error("doAnalyses: TRAN:  Timestep too small\n") == "Timestep too small"
+    assert deck.reported_error("doAnalyses: pause requested\ndoAnalyses: iteration limit reached\n") == "doAnalyses:"
+    assert deck.reported_error("Error: unknown subckt: xfoo\n") == "Error"
