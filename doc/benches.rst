@@ -43,6 +43,11 @@ what it did on the first chain. The table gives CPU seconds for one run at tt.
      - 450 ns, the extracted amplifier alone
      - 15
      - ``signoff sim`` at tt
+   * - model
+     - the runs of the model bench (below), two side by side, and the model in Icarus
+     - 2,093 at tt, 1,635 at ss_cold, 1,961 at ff_hot; wall time 14 to 18 minutes
+     - ``/usr/bin/time`` around ``signoff sim`` at each corner, with a load average of
+       9.5 to 12 on the eight cores
    * - stage, offset, noise, capture
      - the whole stage on its ramp, one mismatch sample, .noise, 100 ns of the capture
      - 78, 4.5, 1.3 and 6.4 on the first chain
@@ -55,7 +60,99 @@ time: the drawn amplifier's configuration about 50 s, the stage's rows 3,312 s a
 faults 540 s. The rows run 51 hd runs (16 mismatch samples at each corner and the nominal
 runs) and 90 offset samples. On a machine with two cores the same run would take about
 four times as long, past CI's two hours, so the sample counts or the chain benches' cost
-must come down before the project moves to such a machine.
+must come down before the project moves to such a machine. The model bench, which that
+run did not have, adds about 5,700 s of CPU over the three corners and about 1,750 s for
+its fault at ss_cold.
+
+Model bench
+-----------
+
+The model bench (``python/model.py``) fits the stage model of ``model/viodeg_stage.sv`` to
+transistor runs at its corner, runs the model in Icarus Verilog, and prints the model's
+figures and its fitted parameters. Its transistor runs take the corner's header and cells
+from ``signoff``, two side by side (``SWEEP_JOBS``), and the bias code is read from
+``trim/codes.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Gives
+   * - fit
+     - ``benches/lib/fit_sine.spice`` at the stored code: the chain with the decisions
+       held at zero, four warm-up conversions, then one cycle of a 0.26 V sine in 12
+       conversions
+     - G, a2, a3 and v_os, from a least-squares cubic of the residue against the input
+   * - points
+     - ``benches/lib/stage_points.spice`` at the stored code: the whole stage at +-0.2,
+       +-0.3 and +-0.4 V, then 1 mV steps over +-6 mV around each threshold
+     - V_DAC, the mean of D (v_in - x) over the six levels, where x is the input that the
+       cubic needs for each residue; the stage's two transitions
+   * - thresholds
+     - ``benches/thresholds.sp`` without mismatch
+     - the nominal threshold errors
+   * - thresholds_seed1 to 3
+     - the same with mismatch, at seeds 1, 2 and 3
+     - e_hi and e_lo, each the worst of the three seeds
+   * - noise
+     - ``benches/noise.sp``
+     - sigma_n, the input-referred noise_uvrms (amplifier noise and the sampled kT/C
+       terms)
+   * - stage
+     - ``benches/stage.sp``
+     - the gain fitted to the transistors' ramp
+   * - hd32
+     - the hd deck at code 32
+     - the transistors' HD3 at code 32
+   * - fit32
+     - as fit, at code 32
+     - the model's G, a2, a3 and v_os at code 32
+
+The figures take the model's runs and threshold errors as follows. The model's seed is 1
+in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model run
+     - Threshold errors
+     - Compared with
+   * - sndr_db
+     - 4096 conversions of a 0.49 V sine of 401 cycles, through an ideal 9-bit backend
+       that outputs D x 250 mV plus the quantised residue divided by G
+     - worst of the seeds
+     - the 58 dB limit
+   * - gain_error_pct
+     - the 64 sampled inputs of the stage run, with the gain fitted as on the transistors
+     - worst of the seeds
+     - the gain fitted to the stage run
+   * - noise_spread_error_pct
+     - 4096 conversions of 0 V
+     - worst of the seeds
+     - sigma_n x G
+   * - hd3_delta_db
+     - the 32 inputs of the hd32 run with the fit32 parameters, repeated 64 times and
+       averaged over the repeats
+     - held outside the input range, so D = 0
+     - HD3 of the hd32 run
+   * - transition_error_mv
+     - the ramp inputs of the points run
+     - nominal
+     - the stage's transitions on the same inputs
+
+A transition is read by counting the inputs on each ramp that decide below it, so a
+decision that chatters near the threshold still gives a single transition. On 1 mV steps
+the stage and the model each place a transition within 0.5 mV.
+
+The residue of a moving input departs from the cubic in quadrature with the sine (about
+6 mV on a 0.2 V sine at 1.25 MHz at ss_cold), as if the sampled input lagged the one
+that the deck reads. Each fit therefore takes one whole cycle, over which that part is
+orthogonal to every term of the cubic.
+
+Because the model's seed is fixed, noise_spread_error_pct depends only on its sequence
+of draws, and it reads 0.55% at every corner.
 
 Drawn amplifier
 ---------------

@@ -87,8 +87,8 @@ First review
        in a model with no DAC-step parameter.
      - serious
      - Layout fault: one output wire detoured. The model fits the DAC step.
-     - the swapped DAC flip fault, caught by function_typical; the layout and model
-       faults stand as open items until their parts are built
+     - the swapped DAC flip fault, caught by function_typical; the detoured output fault,
+       caught by hd2_layout; the missing DAC unit fault, planted for model_sndr
 
 Second review
 -------------
@@ -135,17 +135,17 @@ Second review
      - Comparator offsets are never simulated, so the model's offsets would be zero or
        typed in, and the 30 mV threshold budget is checked nowhere.
      - serious
-     - The model is not built. Its open item carries the rule: the offsets come from a
-       seeded mismatch bench of both comparators with the ladder at each corner, and both
-       thresholds are held within 30 mV.
-     - open item model
+     - The model's e_hi and e_lo are the worst threshold errors of three seeded mismatch
+       runs of the comparator bench, both comparators with the ladder, at each corner.
+     - model bench, figures e_hi_mv and e_lo_mv
    * - 5
      - The model's gain can be compared with the records it was fitted to, which hides a
        wrong load or bias code in the block deck.
      - serious
-     - The model is not built. Its gain_error_pct is to be taken against the gain
-       fitted from the whole-stage transistor transient at the same corner and code.
-     - open items model, viodeg:spec:model_gain
+     - gain_error_pct is the gain fitted to the model's own Icarus output on the stage
+       ramp's inputs against the gain fitted to the transistors' ramp at the same corner
+       and code. The model is fitted to other runs.
+     - row model_gain
 
 Review of the changes
 ---------------------
@@ -241,9 +241,12 @@ unless a row says extracted.
    * - R3
      - The model's SNDR row cannot tell a wrong model from a right one.
      - serious
-     - The model is not built yet. Its own rows against the transistors stand in the open
-       item ``model``.
-     - open items model, viodeg:spec:model_gain, viodeg:spec:model_sndr
+     - gain_error_pct comes from the model's own output on the stage ramp. Three project
+       rows hold the model against the transistors at every corner: the output spread of
+       one repeated DC input against sigma_n x G, HD3 at code 32 against the hd run, and
+       both decision transitions against the whole stage.
+     - rows model_gain and model_sndr; project rows model_noise, model_hd3 and
+       model_transitions
    * - R4
      - Mismatch moves the null by about 5 codes and temperature at a fixed code by up to
        12 codes at ss, so the stored code is not a trim that a part keeps.

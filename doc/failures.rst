@@ -293,3 +293,18 @@ Search time
    about five minutes each, one after the other. The search now tries three codes of the
    bracket at once, 11 runs in 4 rounds, and the trim bench has a 60-minute limit; the
    three corners took 20 minutes.
+
+Model
+-----
+
+Cubic fitted to a smaller sine
+   The model's coefficients at code 32 were first fitted to a 0.2 V sine, to keep them
+   apart from the full-scale hd run that they are compared with. At tt the model's HD3
+   then read -64.7 dBc against the transistors' -60.4 dBc, 4.4 dB apart against a 3 dB
+   row. Code 32 lies three codes from the null at tt, where a fifth-order term carries most
+   of the third harmonic at full scale (a quintic fit of the hd run gives a5 of 0.49 V^-4
+   against a3 of 0.010 V^-2, both relative to G), so a cubic fitted at 0.2 V underrates
+   HD3 at 0.27 V. Both fits now take their own 0.26 V sine, the amplitude at which the
+   model is used, and the row reads 0.05 dB at tt. The model remains a cubic, so where a
+   fifth-order term is large its HD3 is right only near the amplitude of its fit.
+

@@ -53,15 +53,21 @@ corner from the limit.
 | HD3 near Nyquist at tt (stretch) | at most -70 dBc | -69.5 | | | | missed by 0.5 dB (stretch, gates nothing) |
 | hd bench gain against the ramp's fitted gain | at most 0.5% | 0.35 | 0.11 | 0.47 | 0.03% | met |
 | Capture holds against a decision 6 ns after the PH2 rise | 0 changes | 0 | 0 | 0 | | met |
-| Model gain against the transistors | at most 1.5% | | | | | model not built |
-| Model SNDR, 9-bit ideal backend, ss_cold | at least 58 dB | | | | | model not built |
+| Model gain against the transistors, the model's own output on the stage ramp | at most 1.5% | 0.22 | 0.23 | 0.23 | 1.27% | met |
+| Model SNDR, 9-bit ideal backend (judged at ss_cold) | at least 58 dB | 60.1 | 60.5 | 59.0 | 2.5 dB | met |
+| Model output spread of one DC input against sigma_n x G | at most 20% | 0.55 | 0.55 | 0.55 | 19.4% | met |
+| Model HD3 at code 32 against the transistors' hd run | at most 3 dB | 0.05 | 0.32 | 0.24 | 2.68 dB | met |
+| Model decision transitions against the whole stage, 1 mV steps | at most 5 mV | 0 | 0 | 0 | 5 mV | met |
+
+The five model rows come from `signoff sim signoff/viodeg.toml model` at each corner with
+the bench of commit ec76c88, not from the CI run.
 
 The drawn amplifier's configuration ends in `SIGNOFF PASS` (DRC, LVS, extraction and the
 settling row). The stage's configuration ends in `SIGNOFF OPEN`. The stage is not
-signed off while the two model rows and the items in `signoff/pending` stand: the model,
-its fault and the datasheet, the code-step and comparator-mismatch benches, the trim
-spread records, the crossed corners on the extracted amplifier, the 1% gain margin at
-ss_cold, and the cascode gate line's charge drawn from IBIAS.
+signed off while the items in `signoff/pending` stand: the datasheet, the code-step and
+comparator-mismatch benches, the trim spread records, the crossed corners on the
+extracted amplifier, the 1% gain margin at ss_cold, and the cascode gate line's charge
+drawn from IBIAS.
 
 The stored bias codes are 35 at tt, 55 at ss_cold and 21 at ff_hot (`make trim` of
 2026-12-20 on the extracted amplifier with both comparators on the chain,
@@ -72,6 +78,10 @@ ss_cold lies eight codes below the top of the range.
 Two planted faults are caught in that run: the swapped DAC flip by function_typical, and
 the detoured output wire (14 fF more on OUTP) by hd2_layout, where it reads -57.9 dBc at
 tt on its own run (`signoff sim signoff/viodeg.toml hd --corner tt` on a patched copy).
+A third fault leaves the positive side's B DAC unit out of the sampler, so that for
+D = +1 only the negative side's unit flips. It is planted for model_sndr and has not been
+through CI. On a patched copy the model bench at ss_cold read an SNDR of 31.1 dB and a
+model gain error of 59.8%, because the transistors' D = +1 residues nearly vanish.
 
 The bias sweep at tt (`make sweep`, `results/sweep_tt.csv`) and the common-mode sweep
 (`make cm-sweep`) are records of the first release's schematic amplifier and have not been
@@ -166,10 +176,62 @@ charge sets the amplifier's gate bias. The captures read the comparators at the 
 A comparator that has not resolved by then gives D = 0, and a later decision does not
 reach HIGH, LOW or the DAC.
 
+## Model
+
+`model/viodeg_stage.sv` holds `viodeg_stage`, a real-number SystemVerilog model of the
+stage for system simulation. Each rising edge of `clk` is one conversion:
+
+```
+v_s = v_in + n_s,                 n_s ~ N(0, sigma_n)
+D   = +1 if v_s > 125 mV + e_hi, -1 if v_s < -125 mV + e_lo, else 0
+x   = v_s - D x V_DAC
+res = G (x + a2 x^2 + a3 x^3) + v_os
+```
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| clk | in | logic | one conversion at each rising edge |
+| v_in | in | real | differential input at the sampling instant, in V |
+| D | out | logic signed [1:0] | sub-ADC decision, +1, 0 or -1 |
+| res | out | real | differential residue, in V |
+
+The parameters are fitted at each corner by the model bench (`signoff sim
+signoff/viodeg.toml model`) at the stored bias code. The table gives the fitted values.
+
+| Parameter | Unit | tt | ss_cold | ff_hot | Fitted to |
+|---|---|---|---|---|---|
+| G | V/V | 1.8945 | 1.9365 | 1.8608 | a cubic through a D = 0 sine of 0.26 V on the chain |
+| a2 | 1/V | -1.6e-4 | 2.2e-4 | -1.3e-4 | the same cubic |
+| a3 | 1/V^2 | 3.2e-3 | 2.1e-3 | 4.3e-3 | the same cubic |
+| v_os | mV | 0.087 | 0.087 | 0.088 | the same cubic |
+| V_DAC | V | 0.25023 | 0.25020 | 0.25051 | whole-stage conversions at +-0.2, +-0.3 and +-0.4 V |
+| e_hi | mV | 4.75 | 4.75 | 5.25 | the worst of three seeded mismatch runs of the comparator bench |
+| e_lo | mV | 4.25 | 4.25 | 4.25 | the same runs |
+| sigma_n | uVrms | 157 | 143 | 191 | the noise bench's input-referred estimate |
+| seed | | 1 | 1 | 1 | an integer that fixes the noise sequence |
+
+n_s is drawn by the Box-Muller method from two uniform numbers of `$random` on the
+model's own seed, so one seed always repeats one run. Without mismatch the thresholds lie
+at 124.25 mV (tt), 124.75 mV (ss_cold) and 124.25 mV (ff_hot) and their mirror images.
+
+`model/viodeg_stage_tb.sv` holds two testbenches, which need Icarus Verilog 13
+(`iverilog -g2012`). `viodeg_stage_tb` converts the inputs of a file, one number a line,
+and writes `v_in D res` for each conversion to another file (`vvp ... +in=FILE
++out=FILE`, parameters set with `iverilog -P`). The model bench drives the model through
+it. `viodeg_stage_check` is the self-checking run of `make model`, which compares
+noiseless conversions with values worked out from the equations and checks the spread,
+mean and seed of the noise.
+
+The model's SNDR in front of an ideal 9-bit backend that rebuilds D x 250 mV plus the
+quantised residue over 1/G is 60.5 dB at ss_cold. The model is a cubic, so its HD3 is
+right near the full-scale residue and not at small amplitudes where a fifth-order term is
+large (see Design failures, Model).
+
 ## Use
 
-You need ngspice, xschem, Magic, KLayout's Python module in `$PYTHON_EXE` (for the layout
-picture), the SKY130 PDK under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the
+You need ngspice, xschem, Magic, Icarus Verilog 13 (`iverilog` and `vvp`), KLayout's Python
+module in `$PYTHON_EXE` (for the layout picture), the SKY130 PDK under `$PDK_ROOT`,
+Python 3 with pip, and `signoff`, the
 project's sign-off tool, which judges every row of the specification from the project's
 benches and the drawn amplifier's DRC, LVS and extraction. Its last line decides: only
 `SIGNOFF PASS` is signed off. The Python packages (numpy, pytest and matplotlib) are
@@ -179,7 +241,7 @@ they run. Matplotlib keeps its cache in `build/matplotlib` unless `MPLCONFIGDIR`
 | Command | What it does |
 |---|---|
 | `make sim` | the whole stage on its ramp at tt, and `doc/figures/stage_ramp.png` |
-| `make test` | netlists, layout, the measurement tests, `signoff run` on `signoff/cdl_amp.toml` and `signoff/viodeg.toml`, and the open items |
+| `make test` | netlists, layout, the measurement tests, the model's testbench, `signoff run` on `signoff/cdl_amp.toml` and `signoff/viodeg.toml`, and the open items |
 | `make layout` | the amplifier's layout from `layout/cdl_amp.tcl`, in `build/layout/` |
 | `make layout-png` | the layout picture, `doc/figures/cdl_amp_layout.png` |
 | `make trim` | the bias code search at each corner, written to `trim/codes.spice` |
@@ -188,6 +250,7 @@ they run. Matplotlib keeps its cache in `build/matplotlib` unless `MPLCONFIGDIR`
 | `make corners-extra` | untrimmed gain at 0 C and 70 C at every corner, `results/corners_extra.txt` |
 | `make crossed` | the gain, hd, capture, offset and stage benches once at each crossed corner, `results/crossed_corners.txt` |
 | `make floor` | the hd bench at a tenfold tighter tolerance |
+| `make model` | the stage model's self-checking testbench in Icarus Verilog |
 
 The leaf schematics in `xschem/` are the source of the design: edit them in xschem, and
 `make netlist` writes their netlists to `build/netlist/`. `.ci/run` installs what is
@@ -205,6 +268,7 @@ missing and runs `make test`.
 | `trim/codes.spice` | the trimmed code of each corner, written by `make trim` |
 | `signoff/` | the two sign-off configurations, the locked limits and the open items (`signoff/pending`) |
 | `corners/crossed.toml` | the crossed corners, kept out of `signoff/` so that CI does not run them |
+| `model/` | the stage's real-number SystemVerilog model and its testbenches |
 | `tests/` | measurement tests, and the planted faults in `tests/faults/` |
 | `requirements.txt` | the Python packages |
 | `doc/` | design review, design failures, CPU time of the benches, figures |
