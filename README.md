@@ -64,10 +64,9 @@ the bench of commit ec76c88, not from the CI run.
 
 The drawn amplifier's configuration ends in `SIGNOFF PASS` (DRC, LVS, extraction and the
 settling row). The stage's configuration ends in `SIGNOFF OPEN`. The stage is not
-signed off while the items in `signoff/pending` stand: the datasheet, the code-step and
-comparator-mismatch benches, the trim spread records, the crossed corners on the
-extracted amplifier, the 1% gain margin at ss_cold, and the cascode gate line's charge
-drawn from IBIAS.
+signed off while the items in `signoff/pending` stand: the datasheet, the code-step
+bench, the trim spread records, the crossed corners on the extracted amplifier, the 1%
+gain margin at ss_cold, and the cascode gate line's charge drawn from IBIAS.
 
 The stored bias codes are 35 at tt, 55 at ss_cold and 21 at ff_hot (`make trim` of
 2026-12-20 on the extracted amplifier with both comparators on the chain,
