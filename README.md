@@ -222,7 +222,7 @@ noiseless conversions with values worked out from the equations and checks the s
 mean and seed of the noise.
 
 The model's SNDR in front of an ideal 9-bit backend that rebuilds D x 250 mV plus the
-quantised residue over 1/G is 60.5 dB at ss_cold. The model is a cubic, so its HD3 is
+quantised residue divided by G is 60.5 dB at ss_cold. The model is a cubic, so its HD3 is
 right near the full-scale residue and not at small amplitudes where a fifth-order term is
 large (see Design failures, Model).
 
