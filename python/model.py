@@ -36,6 +36,9 @@ RAMP_SPAN_V = 0.006
 FIT_AMPLITUDE_V = 0.26
 FIT_SAMPLES = 12
 
+# smaller D = 0 sine at the power-on code, whose cubic misses the full-scale HD3 at tt
+SMALL_FIT_AMPLITUDE_V = 0.2
+
 # model records: the near-full-scale sine, the repeated DC input, the HD3 averaging
 SNDR_COUNT = 4096
 SNDR_CYCLES = 401
@@ -273,6 +276,8 @@ def transistor_runs(code, header, netlist, folder):
         "hd32": lambda: hd_record(POWER_ON_CODE, header, netlist, folder),
         "fit": lambda: fit_record("fit", code, FIT_AMPLITUDE_V, header, netlist, folder),
         "fit32": lambda: fit_record("fit32", POWER_ON_CODE, FIT_AMPLITUDE_V, header, netlist, folder),
+        "fit32_small": lambda: fit_record("fit32_small", POWER_ON_CODE, SMALL_FIT_AMPLITUDE_V, header, netlist,
+                                          folder),
         "thresholds": lambda: thresholds_run("thresholds", header, netlist, folder),
     }
     for seed in SEEDS:
@@ -343,6 +348,14 @@ def main():
     _, _, hd3_model, _ = measure.harmonics(averaged_period(res32, len(hd32_table["vin"])), cycles32)
     hd3_stage = hd32_figures["hd3_dbc"]
 
+    # the same with the cubic of the smaller sine, kept as a printed miss
+    fit32_small = polynomial_fit(runs["fit32_small"]["vin"], runs["fit32_small"]["res"])
+    params32_small = dict(params32, G=fit32_small["G"], a2=fit32_small["a2"], a3=fit32_small["a3"],
+                          v_os=fit32_small["v_os"])
+    _, res32_small = run_model(params32_small, np.tile(hd32_table["vin"], HD3_REPEATS),
+                               os.path.join(models, "hd32_small"))
+    _, _, hd3_model_small, _ = measure.harmonics(averaged_period(res32_small, len(hd32_table["vin"])), cycles32)
+
     # transitions on the fine ramps: the stage against the model with the nominal threshold errors
     print("model: transitions on the fine ramps", file=sys.stderr)
     fine_vin = points["vin"][dac_count:]
@@ -372,6 +385,8 @@ def main():
         "g32_fit": fit32["G"], "a3_32": fit32["a3"],
         "hd3_model_dbc": hd3_model, "hd3_stage_dbc": hd3_stage,
         "hd3_delta_db": abs(hd3_model - hd3_stage),
+        "hd3_model_small_fit_dbc": hd3_model_small,
+        "hd3_delta_small_fit_db": abs(hd3_model_small - hd3_stage),
         "transition_hi_stage_mv": 1e3 * transitions["stage_hi"],
         "transition_hi_model_mv": 1e3 * transitions["model_hi"],
         "transition_lo_stage_mv": 1e3 * transitions["stage_lo"],
