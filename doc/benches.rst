@@ -118,6 +118,10 @@ from ``signoff``, two side by side (``SWEEP_JOBS``), and the bias code is read f
    * - fit32
      - as fit, at code 32
      - the model's G, a2, a3 and v_os at code 32
+   * - fit32_small
+     - as fit32, with a 0.2 V sine
+     - a second cubic at code 32, whose HD3 is printed against the hd run as the stretch
+       row model_hd3_small_fit (it misses 3 dB at tt, see the design failures)
 
 The figures take the model's runs and threshold errors as follows. The model's seed is 1
 in every run.
