@@ -55,7 +55,7 @@ def main(run_root, png_path, folder):
         params = read_params(os.path.join(run_root, corner, "command.log"))
         print(f"spectrum: {corner}, G {params['G']:.4f}, sigma_n {1e6 * params['sigma_n']:.1f} uV", file=sys.stderr)
         sine = model.coherent_sine(COUNT, CYCLES, AMPLITUDE_V)
-        code, residue = model.run_model(params, sine, os.path.join(folder, corner))
+        code, residue = model.run_model(params, sine, os.path.abspath(os.path.join(folder, corner)))
         output = measure.ideal_backend(code, residue, params["G"])
         sndr = measure.sndr_db(output, CYCLES)
         _, hd2, hd3, _ = measure.harmonics(output, CYCLES)
