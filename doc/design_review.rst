@@ -293,9 +293,9 @@ unless a row says extracted.
    * - R10
      - An input applied before VREFP forward-biases the input PMOS wells.
      - minor
-     - The README's pin table states that VREFP must be up first. The datasheet is not
-       written yet.
-     - open item datasheet
+     - The datasheet gives the power-up order (VDD, then the references, then the input)
+       and keeps each input pin between 0 V and VREFP.
+     - the datasheet's power-up section
    * - R11
      - A code change takes the bias away for microseconds, because each bit switches its
        units' gates between VDD and pbias.

@@ -195,15 +195,16 @@ res = G (x + a2 x^2 + a3 x^3) + v_os
 | res | out | real | differential residue, in V |
 
 The parameters are fitted at each corner by the model bench (`signoff sim
-signoff/viodeg.toml model`) at the stored bias code. The table gives the fitted values.
+signoff/viodeg.toml model`) at the stored bias code. The table gives the values fitted in
+the CI run of commit fa43d58.
 
 | Parameter | Unit | tt | ss_cold | ff_hot | Fitted to |
 |---|---|---|---|---|---|
-| G | V/V | 1.8945 | 1.9365 | 1.8608 | a cubic through a D = 0 sine of 0.26 V on the chain |
-| a2 | 1/V | -1.6e-4 | 2.2e-4 | -1.3e-4 | the same cubic |
-| a3 | 1/V^2 | 3.2e-3 | 2.1e-3 | 4.3e-3 | the same cubic |
-| v_os | mV | 0.087 | 0.087 | 0.088 | the same cubic |
-| V_DAC | V | 0.25023 | 0.25020 | 0.25051 | whole-stage conversions at +-0.2, +-0.3 and +-0.4 V |
+| G | V/V | 1.8944 | 1.9355 | 1.8607 | a cubic through a D = 0 sine of 0.26 V on the chain |
+| a2 | 1/V | -3.5e-4 | 2.7e-5 | -2.2e-4 | the same cubic |
+| a3 | 1/V^2 | 4.1e-3 | 3.8e-3 | 4.9e-3 | the same cubic |
+| v_os | mV | 0.097 | 0.107 | 0.088 | the same cubic |
+| V_DAC | V | 0.25024 | 0.25020 | 0.25051 | whole-stage conversions at +-0.2, +-0.3 and +-0.4 V |
 | e_hi | mV | 4.75 | 4.75 | 5.25 | the worst of three seeded mismatch runs of the comparator bench |
 | e_lo | mV | 4.25 | 4.25 | 4.25 | the same runs |
 | sigma_n | uVrms | 157 | 143 | 191 | the noise bench's input-referred estimate |
@@ -222,7 +223,7 @@ noiseless conversions with values worked out from the equations and checks the s
 mean and seed of the noise.
 
 The model's SNDR in front of an ideal 9-bit backend that rebuilds D x 250 mV plus the
-quantised residue divided by G is 60.5 dB at ss_cold. The model is a cubic, so its HD3 is
+quantised residue divided by G is 60.4 dB at ss_cold in that run. The model is a cubic, so its HD3 is
 right near the full-scale residue and not at small amplitudes where a fifth-order term is
 large (see Design failures, Model).
 
@@ -244,12 +245,16 @@ they run. Matplotlib keeps its cache in `build/matplotlib` unless `MPLCONFIGDIR`
 | `make layout` | the amplifier's layout from `layout/cdl_amp.tcl`, in `build/layout/` |
 | `make layout-png` | the layout picture, `doc/figures/cdl_amp_layout.png` |
 | `make trim` | the bias code search at each corner, written to `trim/codes.spice` |
-| `make sweep` | HD3 and HD2 against every code at tt, `results/sweep_tt.csv` and its plot |
+| `make model` | the model's self-checking testbench in Icarus Verilog |
+| `make spectrum` | a 4096-point spectrum of the model at each corner, from the parameters of a model bench run (`MODEL_RUNS`), `results/model_spectrum.txt` and `doc/figures/model_spectrum.png` |
+| `make sweep` | HD3 and HD2 against the code at every corner (`SWEEP_STEP=4` takes every fourth code and the stored code's neighbours), `results/sweep_*.csv` and `doc/figures/sweep.png` |
+| `make temperature` | HD3 at each corner's stored code at 0, 27 and 70 C, `results/temperature.txt` |
+| `make iref-tc` | HD3 at each stored code at 0 and 70 C with IREF = 10 uA x (T / 300.15 K) ^ `IREF_EXPONENT`, `results/iref_tc_*.txt` |
+| `make trim-spread` | the code search on seeded mismatch samples at each corner and temperature (`SPREAD_SAMPLES`, `SPREAD_POINTS`), `results/trim_spread.*` |
 | `make cm-sweep` | HD3 against the input common mode at tt, `results/cm_sweep_tt.csv` |
 | `make corners-extra` | untrimmed gain at 0 C and 70 C at every corner, `results/corners_extra.txt` |
 | `make crossed` | the gain, hd, capture, offset and stage benches once at each crossed corner, `results/crossed_corners.txt` |
 | `make floor` | the hd bench at a tenfold tighter tolerance |
-| `make model` | the stage model's self-checking testbench in Icarus Verilog |
 
 The leaf schematics in `xschem/` are the source of the design: edit them in xschem, and
 `make netlist` writes their netlists to `build/netlist/`. `.ci/run` installs what is
@@ -263,12 +268,13 @@ missing and runs `make test`.
 | `layout/` | the amplifier's Magic script and the script of its picture |
 | `spice/viodeg.spice` | the stage, which instantiates the leaves |
 | `benches/` | ngspice testbenches; `benches/lib/` holds the phases, supplies, the chain with the comparators and the next stage's input network |
-| `python/` | measurement code (spectra, gain fit, reconstruction, settling), the bias code search and the sweeps |
+| `model/` | the stage's real-number SystemVerilog model and its testbenches |
+| `python/` | measurement code (spectra, gain fit, reconstruction, settling, thresholds, code step), the model bench, the bias code search, the sweeps and records, and the datasheet's table |
 | `trim/codes.spice` | the trimmed code of each corner, written by `make trim` |
 | `signoff/` | the two sign-off configurations, the locked limits and the open items (`signoff/pending`) |
 | `corners/crossed.toml` | the crossed corners, kept out of `signoff/` so that CI does not run them |
 | `model/` | the stage's real-number SystemVerilog model and its testbenches |
 | `tests/` | measurement tests, and the planted faults in `tests/faults/` |
 | `requirements.txt` | the Python packages |
-| `doc/` | design review, design failures, CPU time of the benches, figures |
-| `results/` | recorded sweeps and crossed-corner runs |
+| `doc/` | datasheet, design review, design failures, testbenches and their CPU time, figures |
+| `results/` | recorded sweeps, spectra and crossed-corner runs |
