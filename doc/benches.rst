@@ -64,15 +64,19 @@ what it did on the first chain. The table gives CPU seconds for one run at tt.
      - 648 at ss_cold
      - ``/usr/bin/time`` around ``signoff sim`` with other runs on the machine
 
-In the CI run of 2026-12-20 (``.ci/run`` in a fresh clone of commit 6f47bb1 with an empty
-HOME, eight cores, the core count left to ``signoff``), the whole run took 3,887 s of wall
-time: the drawn amplifier's configuration about 50 s, the stage's rows 3,312 s and its two
-faults 540 s. The rows run 51 hd runs (16 mismatch samples at each corner and the nominal
-runs) and 90 offset samples. On a machine with two cores the same run would take about
-four times as long, past CI's two hours, so the sample counts or the chain benches' cost
-must come down before the project moves to such a machine. The model bench, which that
-run did not have, adds about 5,700 s of CPU over the three corners and about 1,750 s for
-its fault at ss_cold.
+In the CI run of 2026-12-20 (``.ci/run`` in a fresh clone of commit fa43d58 with an empty
+HOME, eight cores, the core count left to ``signoff``), the whole run took 116.6 minutes
+of wall time and 782 minutes of user CPU time: the stage's rows 6,091 s and its three
+faults 858 s. Against the earlier run (65 minutes) it adds the model bench at three
+corners, 90 comparator threshold samples and the code step bench. It is past the
+30 minutes that CI aims at, and on a machine with two cores it would take about four times
+as long, so the sample counts or the chain benches' cost must come down before the
+project moves to such a machine.
+
+Run the records (``make temperature``, ``make iref-tc``, ``make trim-spread``, ``make
+sweep``) on an otherwise idle machine. ``signoff`` stops any ngspice run after 30 minutes
+of wall time, and a ``make temperature`` started at low priority beside a CI run timed out
+on every run.
 
 Model bench
 -----------

@@ -251,11 +251,16 @@ unless a row says extracted.
      - Mismatch moves the null by about 5 codes and temperature at a fixed code by up to
        12 codes at ss, so the stored code is not a trim that a part keeps.
      - serious
-     - The trim is per part and at operating temperature. The records of the null's spread
-       (``make trim-spread``, ``make temperature``) are not built yet. The crossed corners
-       show that the MIM and resistor corner alone moves the null by up to 26 codes, and
-       that a search at the crossing finds it inside the code range.
-     - open item trim_spread; ``results/crossed_trim.txt``
+     - The trim is per part and at operating temperature, and the datasheet says so.
+       ``make temperature`` (extracted amplifier) shows the cubic term falling by about
+       2e-3 from 0 to 70 C at every corner, seven to eight codes, so HD3 at the stored code
+       misses -60 dBc at 4 of the 6 off-temperature points. One attempt at IREF = 10 uA x (T / 300.15 K) ^ 0.65 (``make iref-tc``) cut the drift to one or two codes at every corner; it is recorded and not adopted, because the codes would have to be searched again. The
+       re-trim of mismatch samples (``make trim-spread``) is built and tested but its
+       record is not made. The crossed corners show that the MIM and resistor corner
+       alone moves the null by up to 26 codes, and that a search at the crossing finds it
+       inside the code range.
+     - ``results/temperature.txt``; ``results/iref_tc_0.65.txt``; open item trim_spread;
+       ``results/crossed_trim.txt``
    * - R5
      - Re-centring the extracted gain by the C_DEG unit count moves it by about 4.8% a
        unit.

@@ -321,3 +321,14 @@ Cubic fitted to a smaller sine
    model is used, and the row reads 0.05 dB at tt. The model remains a cubic, so where a
    fifth-order term is large its HD3 is right only near the amplitude of its fit.
 
+
+Temperature
+-----------
+
+Null drift with a proportional IREF
+   At each corner's stored code the cubic term falls by about 2e-3 from 0 to 70 C (seven
+   to eight codes), so HD3 misses -60 dBc at 4 of the 6 off-temperature points (-53.2 to
+   -58.3 dBc, ``make temperature``). IREF proportional to absolute temperature raises the
+   bias faster than the null moves at every corner. An exponent of 0.65 in place of 1 cut
+   the drift to one or two codes (``make iref-tc``); the trim stays per part and at
+   operating temperature, and the law is an open item.

@@ -26,47 +26,54 @@ DAC are schematic transistors with estimated wire loads.
 ## Results
 
 Every figure below comes from `.ci/run` (`make test`) in a fresh clone of commit
-6f47bb1 with an empty HOME, on 2026-12-20, unless the row says otherwise. The source
-is the extracted residue amplifier (capacitance only) with the other blocks as schematic
-transistors with estimated wire loads, except the offset, HD2-mismatch and noise rows,
-which the specification states on schematic transistors and which here run with the same
-netlists. tt is 1.8 V and 27 C, ss_cold is ss at 1.71 V and 0 C with high R and C, and
-ff_hot is ff at 1.89 V and 70 C with low R and C. The margin is the distance of the worst
-corner from the limit.
+fa43d58 with an empty HOME, on 2026-12-20. The source is the extracted residue amplifier
+(capacitance only) with the other blocks as schematic transistors with estimated wire
+loads, except the offset, HD2-mismatch and noise rows, which the specification states on
+schematic transistors and which here run with the same netlists, and the model rows,
+which come from the SystemVerilog model fitted in the same run. tt is 1.8 V and 27 C,
+ss_cold is ss at 1.71 V and 0 C with high R and C, and ff_hot is ff at 1.89 V and 70 C with
+low R and C. The margin is the distance of the worst corner from the limit. The datasheet
+(`doc/datasheet.rst`) gives every row of that run with its least and greatest value.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|
-| Reconstruction error on the ramp | at most 2 LSB | 0.41 | 0.52 | 0.76 | 1.24 LSB | met |
-| HD3 at 1 Vpp-diff residue, stored code | at most -60 dBc | -80.6 | -77.6 | -79.4 | 17.6 dB | met |
-| HD3 after trim at tt (stretch) | at most -70 dBc | -80.6 | | | 10.6 dB | met |
-| Gain at the power-on code 32 | 1.75 to 2.0 | 1.870 | 1.7675 | 1.967 | 1.0% at ss_cold (1% would be 1.7675), 1.7% at ff_hot | met |
-| Gain at code 32 at 0 C and 70 C | 1.75 to 2.0 | 1.851, 1.888 | 1.7675, 1.798 | 1.933, 1.967 | 1.0%, 1.7% | met |
-| HD2 on the extracted amplifier, no mismatch | at most -70 dBc | -73.5 | -73.7 | -75.2 | 3.5 dB | met |
-| HD2, worst of 16 mismatch samples | at most -55 dBc | -65.2 | -61.9 | -68.5 | 6.9 dB | met |
-| Input-referred offset sigma, 30 samples | at most 4 mV | 1.84 | 1.81 | 1.86 | 2.14 mV | met |
+| Reconstruction error on the ramp | at most 2 LSB | 0.41 | 0.54 | 0.76 | 1.24 LSB | met |
+| HD3 at 1 Vpp-diff residue, stored code | at most -60 dBc | -81.1 | -78.6 | -79.5 | 18.6 dB | met |
+| HD3 after trim at tt (stretch) | at most -70 dBc | -81.1 | | | 11.1 dB | met |
+| Gain at the power-on code 32 | 1.75 to 2.0 | 1.870 | 1.7671 | 1.967 | 0.98% at ss_cold, 1.7% at ff_hot | met |
+| Gain at code 32 at 0 C and 70 C | 1.75 to 2.0 | 1.851, 1.888 | 1.7671, 1.797 | 1.933, 1.967 | 0.98%, 1.7% | met |
+| HD2 on the extracted amplifier, no mismatch | at most -70 dBc | -73.7 | -73.8 | -75.3 | 3.7 dB | met |
+| HD2, worst of 16 mismatch samples | at most -55 dBc | -66.7 | -62.8 | -70.0 | 7.8 dB | met |
+| Input-referred offset sigma, 30 samples | at most 4 mV | 1.82 | 1.79 | 1.85 | 2.15 mV | met |
 | Residue settling, 22 ns into the amplify phase | at most 1 mV | 0.0056 | 0.0105 | 0.028 | 0.97 mV | met |
 | Residue settling, amplifier alone (`signoff/cdl_amp.toml`) | at most 1 mV | 0.0091 | 0.0176 | 0.142 | 0.86 mV | met |
 | Input-referred noise, .noise estimate with kT/C | at most 200 uVrms | 157 | 143 | 191 | 9 uVrms | met |
-| Power at 20 MS/s | at most 0.9 mW | 0.279 | | | 0.62 mW | met |
-| HD3 with the input common mode stepping 20 mV | at most -60 dBc | -76.9 | -73.5 | -88.3 | 13.5 dB | met |
-| HD3 near Nyquist (9.375 MHz), stored code | at most -60 dBc | -69.5 | -65.5 | -75.0 | 5.5 dB | met |
-| HD3 near Nyquist at tt (stretch) | at most -70 dBc | -69.5 | | | | missed by 0.5 dB (stretch, gates nothing) |
+| Power at 20 MS/s | at most 0.9 mW | 0.287 | | | 0.61 mW | met |
+| HD3 with the input common mode stepping 20 mV | at most -60 dBc | -77.2 | -74.1 | -88.1 | 14.1 dB | met |
+| HD3 near Nyquist (9.375 MHz), stored code | at most -60 dBc | -69.6 | -65.9 | -75.0 | 5.9 dB | met |
+| HD3 near Nyquist at tt (stretch) | at most -70 dBc | -69.6 | | | | missed by 0.4 dB (stretch, gates nothing) |
 | hd bench gain against the ramp's fitted gain | at most 0.5% | 0.35 | 0.11 | 0.47 | 0.03% | met |
 | Capture holds against a decision 6 ns after the PH2 rise | 0 changes | 0 | 0 | 0 | | met |
-| Conversions until the gain holds within 0.1% after a code step from 29 to 33 (`signoff sim` on commit d8a612d) | at most 5 | 4 | 5 | 4 | 0 conversions at ss_cold | met |
-| Model gain against the transistors, the model's own output on the stage ramp | at most 1.5% | 0.22 | 0.23 | 0.23 | 1.27% | met |
-| Model SNDR, 9-bit ideal backend (judged at ss_cold) | at least 58 dB | 60.1 | 60.5 | 59.0 | 2.5 dB | met |
+| Conversions until the gain holds within 0.1% after a code step from 29 to 33 | at most 5 | 4 | 5 | 4 | 0 at ss_cold | met |
+| Comparator threshold error, worst of 30 mismatch samples | at most 30 mV | 12.25 | 12.25 | 12.25 | 17.75 mV | met |
+| Model gain against the transistors, the model's own output on the stage ramp | at most 1.5% | 0.22 | 0.22 | 0.23 | 1.27% | met |
+| Model SNDR, 9-bit ideal backend (judged at ss_cold) | at least 58 dB | | 60.4 | | 2.4 dB | met |
 | Model output spread of one DC input against sigma_n x G | at most 20% | 0.55 | 0.55 | 0.55 | 19.4% | met |
-| Model HD3 at code 32 against the transistors' hd run | at most 3 dB | 0.05 | 0.32 | 0.24 | 2.68 dB | met |
+| Model HD3 at code 32 against the transistors' hd run, cubic fitted at 0.26 V | at most 3 dB | 0.25 | 0.35 | 0.25 | 2.65 dB | met |
+| The same, cubic fitted at 0.2 V (stretch) | at most 3 dB | 3.16 | 0.98 | 1.73 | | missed by 0.16 dB at tt (stretch, gates nothing) |
 | Model decision transitions against the whole stage, 1 mV steps | at most 5 mV | 0 | 0 | 0 | 5 mV | met |
 
-The five model rows come from `signoff sim signoff/viodeg.toml model` at each corner with
-the bench of commit ec76c88, not from the CI run.
+The model's SNDR at tt and ff_hot, which the row does not judge, is 60.07 and 58.93 dB in
+the same run.
 
-The drawn amplifier's configuration ends in `SIGNOFF PASS` (DRC, LVS, extraction and the
-settling row). The stage's configuration ends in `SIGNOFF OPEN`. The stage is not
-signed off while the items in `signoff/pending` stand: the datasheet, the trim spread records, the crossed corners on the extracted amplifier, the 1%
-gain margin at ss_cold, and the cascode gate line's charge drawn from IBIAS.
+Both configurations end in `SIGNOFF PASS` in that run: `signoff/cdl_amp.toml` (DRC,
+LVS, extraction and the amplifier's settling row) and `signoff/viodeg.toml` (25 of 25
+spec items and 3 of 3 planted faults caught). The run took 116.6 minutes of wall time on
+eight cores. The open items in `signoff/pending` are the project's own and gate no row:
+the second stage's bias, the crossed corners on the extracted amplifier, the trim spread
+record, the 1% gain margin at ss_cold (0.98%), the cascode gate line's charge drawn from
+IBIAS, the near-Nyquist stretch goal, the model's HD3 with a cubic fitted at 0.2 V, and
+the temperature law of IREF.
 
 The stored bias codes are 35 at tt, 55 at ss_cold and 21 at ff_hot (`make trim` of
 2026-12-20 on the extracted amplifier with both comparators on the chain,
@@ -74,20 +81,26 @@ The stored bias codes are 35 at tt, 55 at ss_cold and 21 at ff_hot (`make trim` 
 moved the nulls up by about six codes from the schematic's 29, 49 and 16, so the null at
 ss_cold lies eight codes below the top of the range.
 
-Two planted faults are caught in that run: the swapped DAC flip by function_typical, and
-the detoured output wire (14 fF more on OUTP) by hd2_layout, where it reads -57.9 dBc at
-tt on its own run (`signoff sim signoff/viodeg.toml hd --corner tt` on a patched copy).
-A third fault leaves the positive side's B DAC unit out of the sampler, so that for
-D = +1 only the negative side's unit flips. It is planted for model_sndr and has not been
-through CI. On a patched copy the model bench at ss_cold read an SNDR of 31.1 dB and a
-model gain error of 59.8%, because the transistors' D = +1 residues nearly vanish.
+Three planted faults are caught in that run: the swapped DAC flip by function_typical,
+the detoured output wire (14 fF more on OUTP) by hd2_layout, and a sampler that leaves the
+positive side's B DAC unit out by model_sndr. In the last, for D = +1 only the negative
+side's unit flips, so the transistors' D = +1 residues nearly vanish; on a patched copy
+the model bench at ss_cold read an SNDR of 31.1 dB (`signoff sim` before the CI run).
 
-The bias sweep at tt (`make sweep`, `results/sweep_tt.csv`) and the common-mode sweep
-(`make cm-sweep`) are records of the first release's schematic amplifier and have not been
-run again on the extracted one, because a sweep of 64 codes now takes about 2.5 hours on
-three cores. At that time the null was at code 29, and HD3 was below -60 dBc from code 26
+The records that CI does not make are listed in the datasheet with their commands.
+`make temperature` (2026-12-20, extracted amplifier) shows the null moving by seven to
+eight codes from 0 to 70 C at every corner with IREF proportional to absolute
+temperature, so HD3 at the stored code misses -60 dBc at 4 of the 6 off-temperature points
+(-53.2 to -58.3 dBc); an IREF exponent of 0.65 (`make iref-tc`) cut that drift to one or
+two codes. `make spectrum` records the model's 4096-point spectrum at each corner with the
+CI run's parameters. `make trim-spread` and `make sweep` at every corner are built but
+their records are not made on this design. The bias sweep at tt (`results/sweep_tt.csv`)
+and the common-mode sweep (`make cm-sweep`) are records of the first release's schematic
+amplifier. At that time the null was at code 29, and HD3 was below -60 dBc from code 26
 to 32. Outside the specified input common mode of 0.9 V within 20 mV, HD3 at the tt code
 rose to -58.0 dBc at 0.80 V and -63.1 dBc at 1.00 V.
+
+![Spectrum of the model with an ideal 9-bit backend at each corner](doc/figures/model_spectrum.png)
 
 ![HD3 and HD2 against the bias code at tt, schematic amplifier, first release](doc/figures/sweep_tt.png)
 
