@@ -188,7 +188,9 @@ The configuration holds the amplifier alone, so IBIAS is fed by an ideal current
 at the bias DAC's output for the stored code of each corner (35, 55 and 21). The DAC's
 output was taken from a DC operating point of the ``bias_dac`` schematic into the
 extracted amplifier's replica at each corner, with the corner headers that ``make trim``
-used: 15.43 uA at tt, 16.68 uA at ss_cold and 15.22 uA at ff_hot.
+used: 15.43 uA at tt, 16.68 uA at ss_cold and 15.22 uA at ff_hot. Those currents were taken
+with the earlier bias DAC, whose unit gates switched; the steered DAC gives the same codes
+within 0.11% and they were not taken again.
 
 One ``amp`` run (450 ns) takes about 15 s of CPU time at tt, and ``signoff extract
 signoff/cdl_amp.toml cdl_amp`` about 4.5 s.
