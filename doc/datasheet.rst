@@ -412,10 +412,9 @@ and its result file holds the command that made it.
      - extracted amplifier, 2026-12-20
      - ``results/iref_tc_0.65.txt``; narrows the drift at every corner, not adopted
    * - HD3 and HD2 against the code at every corner
-     - ``make sweep``
-     - not run on this design
-     - the code search of ``make trim`` (11 codes a corner, in ``trim/codes.spice``)
-       stands in; ``results/sweep_tt.csv`` is the first release's schematic sweep at tt
+     - ``make sweep SWEEP_STEP=8``
+     - extracted amplifier, 2026-12-20, every eighth code and the stored code's neighbours
+     - ``results/sweep_*.csv``, ``doc/figures/sweep.png``
    * - Null spread under mismatch at each corner and temperature
      - ``make trim-spread``
      - not run on this design
@@ -424,6 +423,9 @@ and its result file holds the command that made it.
      - ``make cm-sweep``
      - schematic amplifier, first release
      - ``results/cm_sweep_tt.csv``
+
+.. image:: figures/sweep.png
+   :alt: HD3 and HD2 against the bias code at each corner
 
 The search record of ``make trim`` gives HD3 against the code at 11 codes a corner:
 

@@ -93,16 +93,15 @@ eight codes from 0 to 70 C at every corner with IREF proportional to absolute
 temperature, so HD3 at the stored code misses -60 dBc at 4 of the 6 off-temperature points
 (-53.2 to -58.3 dBc); an IREF exponent of 0.65 (`make iref-tc`) cut that drift to one or
 two codes. `make spectrum` records the model's 4096-point spectrum at each corner with the
-CI run's parameters. `make trim-spread` and `make sweep` at every corner are built but
-their records are not made on this design. The bias sweep at tt (`results/sweep_tt.csv`)
-and the common-mode sweep (`make cm-sweep`) are records of the first release's schematic
-amplifier. At that time the null was at code 29, and HD3 was below -60 dBc from code 26
-to 32. Outside the specified input common mode of 0.9 V within 20 mV, HD3 at the tt code
+CI run's parameters. `make sweep SWEEP_STEP=8` records HD3 and HD2 at every eighth code and
+the stored code's neighbours at each corner (`results/sweep_*.csv`, `doc/figures/sweep.png`).
+`make trim-spread` is built but its record is not made on this design. The common-mode sweep (`make cm-sweep`) are records of the first release's schematic
+amplifier. Outside the specified input common mode of 0.9 V within 20 mV, HD3 at the tt code
 rose to -58.0 dBc at 0.80 V and -63.1 dBc at 1.00 V.
 
 ![Spectrum of the model with an ideal 9-bit backend at each corner](doc/figures/model_spectrum.png)
 
-![HD3 and HD2 against the bias code at tt, schematic amplifier, first release](doc/figures/sweep_tt.png)
+![HD3 and HD2 against the bias code at each corner, extracted amplifier](doc/figures/sweep.png)
 
 ![The stage on its ramp at tt, first release](doc/figures/stage_ramp.png)
 
