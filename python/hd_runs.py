@@ -9,10 +9,14 @@ import post_hd
 BODY = os.path.join(deck.ROOT, "benches", "lib", "hd_body.spice")
 
 
+def hd_body(code, vcm=0.9):
+    """The lines of the hd bench at one bias code and input common mode."""
+    return [f".param vcm={vcm}", ".param cm_step=0", f".param code={code}", ".param cycles=3", deck.flatten(BODY)]
+
+
 def hd_at(code, header, netlist, folder, vcm=0.9):
     """HD figures of the residue at one bias code and input common mode."""
-    body = [f".param vcm={vcm}", ".param cm_step=0", f".param code={code}", ".param cycles=3",
-            deck.flatten(BODY)]
+    body = hd_body(code, vcm)
     name = f"code{code:02d}_cm{round(vcm * 1000):04d}"
     run_folder = deck.run(f"Residue distortion at code {code}, input common mode {vcm} V",
                           body, os.path.join(folder, name), header, netlist)

@@ -15,11 +15,10 @@ PTAT = "10u*(temper+273.15)/300.15"
 
 def body_with_exponent(code, exponent):
     """The hd body at one code, with IREF = 10 uA x (T / 300.15 K) ^ exponent."""
-    text = deck.flatten(hd_runs.BODY)
+    *params, text = hd_runs.hd_body(code)
     if text.count(PTAT) != 1:
         raise measure.MeasureError(f"the IREF law '{PTAT}' is not in the bench exactly once")
-    text = text.replace(PTAT, f"10u*pow((temper+273.15)/300.15, {exponent})")
-    return [".param vcm=0.9", ".param cm_step=0", f".param code={code}", ".param cycles=3", text]
+    return params + [text.replace(PTAT, f"10u*pow((temper+273.15)/300.15, {exponent})")]
 
 
 def main():

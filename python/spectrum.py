@@ -1,7 +1,6 @@
 # Model spectrum through an ideal backend
 
 import os
-import re
 import sys
 
 import matplotlib
@@ -14,9 +13,8 @@ import measure  # noqa: E402
 import model  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-COUNT = 4096
-CYCLES = 401
-AMPLITUDE_V = 0.49
+COUNT = model.SNDR_COUNT
+CYCLES = model.SNDR_CYCLES
 PRINTED = {"sigma_n": ("sigma_n_uv", 1e-6), "e_hi": ("e_hi_mv", 1e-3), "e_lo": ("e_lo_mv", 1e-3),
            "V_DAC": ("v_dac_v", 1.0), "G": ("g_fit", 1.0), "a2": ("a2", 1.0), "a3": ("a3", 1.0),
            "v_os": ("v_os_mv", 1e-3)}
@@ -30,13 +28,10 @@ def read_params(log_path):
         text = handle.read()
     params = {}
     for name, (printed, scale) in PRINTED.items():
-        found = re.findall(rf"^{printed} = (\S+)$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise measure.MeasureError(f"{log_path}: '{printed}' printed {len(found)} times")
         try:
-            params[name] = scale * float(found[0])
-        except ValueError:
-            raise measure.MeasureError(f"{log_path}: '{printed}' reads '{found[0]}'") from None
+            params[name] = scale * model.printed(text, printed)
+        except model.ModelError as error:
+            raise measure.MeasureError(f"{log_path}: {error}") from None
     params["seed"] = 1
     return params
 
@@ -54,7 +49,7 @@ def main(run_root, png_path, folder):
     for axis, corner in zip(axes, CORNERS):
         params = read_params(os.path.join(run_root, corner, "command.log"))
         print(f"spectrum: {corner}, G {params['G']:.4f}, sigma_n {1e6 * params['sigma_n']:.1f} uV", file=sys.stderr)
-        sine = model.coherent_sine(COUNT, CYCLES, AMPLITUDE_V)
+        sine = model.coherent_sine(COUNT, CYCLES, model.SNDR_AMPLITUDE_V)
         code, residue = model.run_model(params, sine, os.path.abspath(os.path.join(folder, corner)))
         output = measure.ideal_backend(code, residue, params["G"])
         sndr = measure.sndr_db(output, CYCLES)
