@@ -25,10 +25,34 @@ def null_code(tried):
     raise measure.MeasureError(f"no sign change of the cubic term between neighbouring codes in {codes}")
 
 
-def search_near(many, center, half=4):
-    """The trim search started from a bracket of +-half codes around center, so that a
-    sample whose null sits near the stored code costs five or six runs. Falls back to the
-    whole code range when the null is outside the bracket."""
+def sign_change(tried):
+    """The first pair of neighbouring tried codes whose cubic terms differ in sign, else None."""
+    codes = sorted(tried)
+    for left, right in zip(codes, codes[1:]):
+        if (tried[left]["a3"] > 0) != (tried[right]["a3"] > 0):
+            return left, right
+    return None
+
+
+def secant_guess(tried):
+    """Fractional code where the cubic term reaches zero on the line through two tried codes:
+    the ends of the sign change when there is one, else the two codes nearest to zero."""
+    bracket = sign_change(tried)
+    if bracket:
+        left, right = bracket
+    else:
+        left, right = sorted(sorted(tried, key=lambda code: abs(tried[code]["a3"]))[:2])
+    a3_left, a3_right = tried[left]["a3"], tried[right]["a3"]
+    if a3_left == a3_right:
+        raise measure.MeasureError(f"equal cubic terms at codes {left} and {right}: no slope to follow")
+    return left + (right - left) * a3_left / (a3_left - a3_right)
+
+
+def search_near(many, center, half=3, rounds=6):
+    """The trim search on one part: two codes +-half around center, then the two neighbouring
+    codes around the secant's zero, until a sign change between neighbouring codes is found.
+    A null near the stored code costs four runs in two rounds, one several codes away a
+    round or two more. The codes of each round run side by side."""
     tried = {}
 
     def cached(codes):
@@ -37,33 +61,27 @@ def search_near(many, center, half=4):
             tried[code] = figures
         return [tried[code] for code in codes]
 
-    # bracket the stored code
-    low = max(trim.CODES[0], center - half)
-    high = min(trim.CODES[-1], center + half)
-    cached(sorted({low, center, high}))
-
-    # aim at the interpolated zero, else search the half that holds it, else everything
-    points = sorted(tried)
-    bracket = None
-    for left, right in zip(points, points[1:]):
-        if (tried[left]["a3"] > 0) != (tried[right]["a3"] > 0):
-            bracket = (left, right)
+    first, last = trim.CODES[0], trim.CODES[-1]
+    cached(sorted({max(first, center - half), min(last, center + half)}))
+    for _ in range(rounds):
+        bracket = sign_change(tried)
+        if bracket and bracket[1] - bracket[0] == 1:
             break
-    if bracket:
-        left, right = bracket
-        a3_left, a3_right = tried[left]["a3"], tried[right]["a3"]
-        guess = left + (right - left) * a3_left / (a3_left - a3_right)
-        below = min(max(int(guess), left), right - 1)
+        guess = secant_guess(tried)
+        below = min(max(int(guess // 1), first), last - 1)
+        if bracket:
+            # stay inside the bracket; take its middle once the secant stops moving
+            below = min(max(below, bracket[0]), bracket[1] - 1)
+            if below in tried and below + 1 in tried:
+                below = (bracket[0] + bracket[1]) // 2
+        elif below in tried and below + 1 in tried:
+            raise measure.MeasureError(f"the cubic term keeps one sign out to code {below + (guess > below)}: "
+                                       f"no null in range (secant zero at {guess:.1f})")
         cached(sorted({below, below + 1}))
-        if (tried[below]["a3"] > 0) != (tried[below + 1]["a3"] > 0):
-            bracket = (below, below + 1)
-        elif (tried[left]["a3"] > 0) != (tried[below]["a3"] > 0):
-            bracket = (left, below)
-        else:
-            bracket = (below + 1, right)
-        best, _ = trim.search(None, bracket[0], bracket[1], many=cached)
-    else:
-        best, _ = trim.search(None, many=cached)
+    bracket = sign_change(tried)
+    if not bracket:
+        raise measure.MeasureError(f"no sign change of the cubic term in {sorted(tried)} after {rounds} rounds")
+    best, _ = trim.search(None, bracket[0], bracket[1], many=cached)
     return best, tried
 
 

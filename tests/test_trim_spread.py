@@ -42,11 +42,36 @@ def test_search_near_either_slope(slope):
 
 
 def test_search_near_outside_bracket():
-    """A null far from the stored code falls back to the whole range."""
-    many, _ = linear_a3(50.2)
+    """A null far from the stored code is reached by the secant in one more round."""
+    many, asked = linear_a3(50.2)
     found, tried = trim_spread.search_near(many, 20)
     assert found == 50
     assert trim_spread.null_code(tried) == pytest.approx(50.2)
+    assert len(asked) == 2
+
+
+def curved_a3(null):
+    """Runner of a cubic term that falls steeply at low codes and flattens towards the top,
+    as the amplifier's does, crossing zero at a fractional code."""
+    import math
+    asked = []
+
+    def many(codes):
+        asked.append(list(codes))
+        return [{"a3": 3e-2 * (math.exp(-code / 15) - math.exp(-null / 15)),
+                 "hd3_dbc": -80 + 20 * abs(code - null) / 3} for code in codes]
+    return many, asked
+
+
+@pytest.mark.parametrize("null,center", [(46.3, 55), (62.6, 55), (29.4, 21), (13.2, 21), (35.6, 35)])
+def test_search_near_curved(null, center):
+    many, asked = curved_a3(null)
+    found, tried = trim_spread.search_near(many, center)
+    assert found == round(null)
+    # the interpolated null sits between the two codes that bracket it
+    assert int(null) <= trim_spread.null_code(tried) <= int(null) + 1
+    assert len(asked) <= 4
+    assert len(tried) <= 8
 
 
 def test_search_near_edge_of_range():
