@@ -98,17 +98,22 @@ def test_no_null_in_range_fails():
         trim_spread.search_near(many, 35)
 
 
-def write_record(folder, name, line):
+def write_record(folder, name, line, hd3=(-70.0, -75.0)):
+    """A record whose search tried code 29 and the trimmed code, with HD3 there as given."""
+    best = line.split(" best ")[1].split()[0]
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
-        handle.write(line + "\ncode 30 a3 +1e-4\n")
+        handle.write(line + f"\ncode 29 a3 +1.0e-04 hd3_dbc {hd3[0]} hd2_dbc -71.0 gain 1.9\n"
+                     f"code {best} a3 -2.0e-05 hd3_dbc {hd3[1]} hd2_dbc -68.5 gain 1.9\n")
     return path
 
 
 def test_spread_summary(tmp_path):
     import spread_report
-    write_record(tmp_path, "a.txt", "corner tt temp 27 sample mismatch seed 1 amplifier extracted stored 35 best 33 null 33.20")
-    write_record(tmp_path, "b.txt", "corner tt temp 27 sample mismatch seed 2 amplifier extracted stored 35 best 39 null 38.70")
+    write_record(tmp_path, "a.txt", "corner tt temp 27 sample mismatch seed 1 amplifier extracted stored 35 best 33 null 33.20",
+                 (-60.0, -72.5))
+    write_record(tmp_path, "b.txt", "corner tt temp 27 sample mismatch seed 2 amplifier extracted stored 35 best 39 null 38.70",
+                 (-50.0, -78.0))
     write_record(tmp_path, "c.txt", "corner tt temp 0 sample mismatch seed 1 amplifier extracted stored 35 best 30 null 30.10")
     records = [spread_report.read_record(os.path.join(tmp_path, name)) for name in ("a.txt", "b.txt", "c.txt")]
     rows = {(row["corner"], row["temp"]): row for row in spread_report.summary(records)}
@@ -117,6 +122,32 @@ def test_spread_summary(tmp_path):
     assert rows[("tt", 27.0)]["codes_below"] == pytest.approx(33.2)
     assert rows[("tt", 27.0)]["codes_above"] == pytest.approx(63 - 38.7)
     assert rows[("tt", 0.0)]["spread"] == 0
+    # the worst trimmed HD3 is the one at each sample's trimmed code, not at code 29
+    assert rows[("tt", 27.0)]["hd3_worst"] == pytest.approx(-72.5)
+    assert rows[("tt", 0.0)]["hd3_worst"] == pytest.approx(-75.0)
+
+
+def test_spread_worst_in_both_orders(tmp_path):
+    import spread_report
+    for order, seeds in (("ab", (1, 2)), ("ba", (2, 1))):
+        folder = tmp_path / order
+        folder.mkdir()
+        write_record(folder, "x.txt", f"corner ff_hot temp 70 sample mismatch seed {seeds[0]} amplifier extracted stored 21 best 20 null 20.4",
+                     (-40.0, -66.0))
+        write_record(folder, "y.txt", f"corner ff_hot temp 70 sample mismatch seed {seeds[1]} amplifier extracted stored 21 best 22 null 22.1",
+                     (-40.0, -79.0))
+        records = [spread_report.read_record(str(folder / name)) for name in ("x.txt", "y.txt")]
+        assert spread_report.summary(records)[0]["hd3_worst"] == pytest.approx(-66.0)
+        assert spread_report.summary(list(reversed(records)))[0]["hd3_worst"] == pytest.approx(-66.0)
+
+
+def test_spread_missing_trimmed_code_line_fails(tmp_path):
+    import spread_report
+    path = tmp_path / "short.txt"
+    path.write_text("corner tt temp 0 sample mismatch seed 1 amplifier extracted stored 35 best 37 null 37.1\n"
+                    "code 36 a3 +1.0e-04 hd3_dbc -70.0 hd2_dbc -71.0 gain 1.9\n")
+    with pytest.raises(measure.MeasureError):
+        spread_report.read_record(str(path))
 
 
 def test_spread_garbled_record_fails(tmp_path):

@@ -262,7 +262,7 @@ they run. Matplotlib keeps its cache in `build/matplotlib` unless `MPLCONFIGDIR`
 | `make sweep` | HD3 and HD2 against the code at every corner (`SWEEP_STEP=4` takes every fourth code and the stored code's neighbours), `results/sweep_*.csv` and `doc/figures/sweep.png` |
 | `make temperature` | HD3 at each corner's stored code at 0, 27 and 70 C, `results/temperature.txt` |
 | `make iref-tc` | HD3 at each stored code at 0 and 70 C with IREF = 10 uA x (T / 300.15 K) ^ `IREF_EXPONENT`, `results/iref_tc_*.txt` |
-| `make trim-spread` | the code search on seeded mismatch samples at each corner and temperature (`SPREAD_SAMPLES`, `SPREAD_POINTS`), `results/trim_spread.*` |
+| `make trim-spread` | the code search on seeded mismatch samples at each corner and both ends of the temperature range (`SPREAD_SAMPLES`, `SPREAD_CORNERS`, `SPREAD_TEMPS`), `results/trim_spread.*` |
 | `make cm-sweep` | HD3 against the input common mode at tt, `results/cm_sweep_tt.csv` |
 | `make corners-extra` | untrimmed gain at 0 C and 70 C at every corner, `results/corners_extra.txt` |
 | `make crossed` | the gain, hd, capture, offset and stage benches once at each crossed corner, `results/crossed_corners.txt` |
