@@ -85,6 +85,13 @@ def search_near(many, center, half=3, rounds=6):
     return best, tried
 
 
+def printed(best, tried):
+    """The figures that the bench prints for one search; the stored code itself is tried
+    only when the secant lands on it, so nothing here reads it."""
+    return {"null_code": null_code(tried), "trim_code": best, "trim_hd3_dbc": tried[best]["hd3_dbc"],
+            "trim_runs": len(tried)}
+
+
 def main():
     header, netlist, folder = deck.signoff_inputs()
     corner, temp, seed = records.run_label()
@@ -108,8 +115,7 @@ def main():
             figures = tried[code]
             handle.write(f"code {code} a3 {figures['a3']:+.4e} hd3_dbc {figures['hd3_dbc']:.2f} "
                          f"hd2_dbc {figures['hd2_dbc']:.2f} gain {figures['gain']:.4f}\n")
-    measure.report({"null_code": null, "trim_code": best, "trim_hd3_dbc": tried[best]["hd3_dbc"],
-                    "stored_code_hd3_dbc": tried[center]["hd3_dbc"], "trim_runs": len(tried)})
+    measure.report(printed(best, tried))
 
 
 if __name__ == "__main__":

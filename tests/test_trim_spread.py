@@ -50,6 +50,17 @@ def test_search_near_outside_bracket():
     assert len(asked) == 2
 
 
+def test_printed_figures_without_the_stored_code():
+    """The search from 35 to a null at 40.3 never runs code 35; the printed figures must not need it."""
+    many, _ = linear_a3(40.3)
+    found, tried = trim_spread.search_near(many, 35)
+    assert 35 not in tried
+    figures = trim_spread.printed(found, tried)
+    assert figures["trim_code"] == 40
+    assert figures["null_code"] == pytest.approx(40.3)
+    assert figures["trim_runs"] == len(tried)
+
+
 def curved_a3(null):
     """Runner of a cubic term that falls steeply at low codes and flattens towards the top,
     as the amplifier's does, crossing zero at a fractional code."""
