@@ -77,6 +77,9 @@ Run the records (``make temperature``, ``make iref-tc``, ``make trim-spread``, `
 sweep``) on an otherwise idle machine. ``signoff`` stops any ngspice run after 30 minutes
 of wall time, and a ``make temperature`` started at low priority beside a CI run timed out
 on every run.
+``make trim-spread`` with 8 samples at three corners and two temperatures (48 searches,
+four side by side with two ngspice runs each) took about 140 minutes of wall time on eight
+cores on 2026-12-20.
 
 Model bench
 -----------

@@ -245,12 +245,67 @@ so the codes would have to be searched again before HD3 can be judged at them (i
 -57.5 to -74.8 dBc there at the codes trimmed with the proportional law). The pin keeps
 the proportional law for now.
 
-Mismatch moves the null too. Row R4 of the design review estimates -4.7 to +5.5 codes
-over 16 mismatch samples at tt. ``make trim-spread`` searches the code again on seeded
-mismatch samples at each corner and temperature, but its record has not been made on this
-design yet (a search costs five or six hd runs a sample, about 30 CPU hours for 8 samples
-at three corners and three temperatures). The null at ss_cold and 0 C lies eight codes
-below the top of the range, so a shift of the estimated size still finds a code there.
+Mismatch moves the null too. ``make trim-spread`` searched the code again on 8 seeded
+mismatch samples at each corner at 0 and at 70 C (extracted amplifier, other blocks
+schematic, 2026-12-21, ``results/trim_spread.txt``, each search in
+``results/trim_spread.csv``). Every sample found its null inside the code range, and HD3 at
+each sample's trimmed code is at most -72.5 dBc:
+
+.. list-table:: Re-trim of 8 mismatch samples (extracted amplifier, ``make trim-spread``)
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Stored code
+     - Null, min to max
+     - Codes left below / above
+     - Worst trimmed HD3
+     - Worst HD2 there
+   * - tt, 0 C
+     - 35
+     - 36.4 to 42.7
+     - 36.4 / 20.3
+     - -75.7 dBc
+     - -66.6 dBc
+   * - tt, 70 C
+     - 35
+     - 29.7 to 34.5
+     - 29.7 / 28.5
+     - -75.1 dBc
+     - -67.8 dBc
+   * - ss_cold, 0 C
+     - 55
+     - 51.8 to 59.3
+     - 51.8 / 3.7
+     - -72.5 dBc
+     - -62.9 dBc
+   * - ss_cold, 70 C
+     - 55
+     - 41.7 to 46.9
+     - 41.7 / 16.1
+     - -75.7 dBc
+     - -65.3 dBc
+   * - ff_hot, 0 C
+     - 21
+     - 23.8 to 29.5
+     - 23.8 / 33.5
+     - -73.7 dBc
+     - -68.8 dBc
+   * - ff_hot, 70 C
+     - 21
+     - 19.3 to 23.9
+     - 19.3 / 39.1
+     - -75.2 dBc
+     - -70.2 dBc
+
+Over the 8 samples the null spreads by 4.6 to 7.4 codes at one corner and temperature.
+The slow corner at 0 C leaves the least room: its highest null, 59.3, is 3.7 codes below
+the top of the range, so a part further out in mismatch than these 8 samples at the slow
+corner and 0 C could find no null in range. The search (``python/trim_spread.py``) starts
+from two codes three either side of the stored code and follows the secant of the cubic
+term to the two neighbouring codes where it changes sign, four to six hd runs a part. That
+run exited 1: each search wrote its record and then 43 of the 48 failed on a lookup of HD3
+at the stored code, which the secant search runs only when it lands there. The lookup was
+removed in the next commit; the record was not made again.
 
 Behavioural model
 -----------------
@@ -415,10 +470,12 @@ and its result file holds the command that made it.
      - ``make sweep SWEEP_STEP=8``
      - extracted amplifier, 2026-12-20, every eighth code and the stored code's neighbours
      - ``results/sweep_*.csv``, ``doc/figures/sweep.png``
-   * - Null spread under mismatch at each corner and temperature
-     - ``make trim-spread``
-     - not run on this design
-     - open
+   * - Null spread under mismatch at each corner at 0 and 70 C
+     - ``make trim-spread`` (8 samples)
+     - extracted amplifier, 2026-12-21
+     - ``results/trim_spread.txt``, ``results/trim_spread.csv``,
+       ``results/trim_spread_log.txt``; the run exited 1 on a lookup after each search
+       had written its record (see the trim procedure)
    * - HD3 against the input common mode at tt
      - ``make cm-sweep``
      - schematic amplifier, first release

@@ -254,12 +254,14 @@ unless a row says extracted.
      - The trim is per part and at operating temperature, and the datasheet says so.
        ``make temperature`` (extracted amplifier) shows the cubic term falling by about
        2e-3 from 0 to 70 C at every corner, seven to eight codes, so HD3 at the stored code
-       misses -60 dBc at 4 of the 6 off-temperature points. One attempt at IREF = 10 uA x (T / 300.15 K) ^ 0.65 (``make iref-tc``) cut the drift to one or two codes at every corner; it is recorded and not adopted, because the codes would have to be searched again. The
-       re-trim of mismatch samples (``make trim-spread``) is built and tested but its
-       record is not made. The crossed corners show that the MIM and resistor corner
+       misses -60 dBc at 4 of the 6 off-temperature points. One attempt at IREF = 10 uA x (T / 300.15 K) ^ 0.65 (``make iref-tc``) cut the drift to one or two codes at every corner; it is recorded and not adopted, because the codes would have to be searched again. ``make
+       trim-spread`` (8 seeded samples at each corner at 0 and 70 C, extracted amplifier)
+       finds every null inside the code range (19.3 to 59.3) with HD3 at the trimmed code
+       of at most -72.5 dBc; the slow corner at 0 C leaves 3.7 codes above its highest
+       null. The crossed corners show that the MIM and resistor corner
        alone moves the null by up to 26 codes, and that a search at the crossing finds it
        inside the code range.
-     - ``results/temperature.txt``; ``results/iref_tc_0.65.txt``; open item trim_spread;
+     - ``results/temperature.txt``; ``results/iref_tc_0.65.txt``; ``results/trim_spread.txt``;
        ``results/crossed_trim.txt``
    * - R5
      - Re-centring the extracted gain by the C_DEG unit count moves it by about 4.8% a

@@ -332,3 +332,15 @@ Null drift with a proportional IREF
    bias faster than the null moves at every corner. An exponent of 0.65 in place of 1 cut
    the drift to one or two codes (``make iref-tc``); the trim stays per part and at
    operating temperature, and the law is an open item.
+
+
+Records
+-------
+
+Re-trim search read a code that it had not run
+   The first run of ``make trim-spread`` (8 seeded samples at each corner at 0 and 70 C)
+   wrote all 48 search records, and then 43 of the 48 searches exited 1 with a KeyError:
+   the bench printed HD3 at the stored code, which the old bracket search always ran and
+   the secant search that replaced it runs only when it lands there. The lookup is gone
+   and a test now runs a search that never visits the stored code and reads its printed
+   figures. The record was kept as made, with its log; it was not run again.

@@ -95,7 +95,11 @@ temperature, so HD3 at the stored code misses -60 dBc at 4 of the 6 off-temperat
 two codes. `make spectrum` records the model's 4096-point spectrum at each corner with the
 CI run's parameters. `make sweep SWEEP_STEP=8` records HD3 and HD2 at every eighth code and
 the stored code's neighbours at each corner (`results/sweep_*.csv`, `doc/figures/sweep.png`).
-`make trim-spread` is built but its record is not made on this design. The common-mode sweep (`make cm-sweep`) are records of the first release's schematic
+`make trim-spread` (2026-12-21, extracted amplifier) re-trimmed 8 seeded mismatch samples
+at each corner at 0 and 70 C: every null lies inside the code range (19.3 to 59.3), HD3 at
+each trimmed code is at most -72.5 dBc, and the slow corner at 0 C leaves 3.7 codes above
+its highest null (`results/trim_spread.txt`; that run exited 1 on a lookup after every
+search had written its record, fixed afterwards). The common-mode sweep (`make cm-sweep`) are records of the first release's schematic
 amplifier. Outside the specified input common mode of 0.9 V within 20 mV, HD3 at the tt code
 rose to -58.0 dBc at 0.80 V and -63.1 dBc at 1.00 V.
 
