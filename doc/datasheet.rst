@@ -302,8 +302,8 @@ The slow corner at 0 C leaves the least room: its highest null, 59.3, is 3.7 cod
 the top of the range, so a part further out in mismatch than these 8 samples at the slow
 corner and 0 C could find no null in range. The search (``python/trim_spread.py``) starts
 from two codes three either side of the stored code and follows the secant of the cubic
-term to the two neighbouring codes where it changes sign, four to six hd runs a part. That
-run exited 1: each search wrote its record and then 43 of the 48 failed on a lookup of HD3
+term to the two neighbouring codes where it changes sign: three to seven hd runs a part
+(four for 23 of these 48). That run exited 1: each search wrote its record and then 43 of the 48 failed on a lookup of HD3
 at the stored code, which the secant search runs only when it lands there. The lookup was
 removed in the next commit; the record was not made again.
 

@@ -51,8 +51,8 @@ def secant_guess(tried):
 def search_near(many, center, half=3, rounds=6):
     """The trim search on one part: two codes +-half around center, then the two neighbouring
     codes around the secant's zero, until a sign change between neighbouring codes is found.
-    A null near the stored code costs four runs in two rounds, one several codes away a
-    round or two more. The codes of each round run side by side."""
+    A null near the stored code costs three or four runs in two rounds, one several codes
+    away a round or two more. The codes of each round run side by side."""
     tried = {}
 
     def cached(codes):
