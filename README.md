@@ -79,7 +79,8 @@ The stored bias codes are 35 at tt, 55 at ss_cold and 21 at ff_hot (`make trim` 
 2026-12-20 on the extracted amplifier with both comparators on the chain,
 `trim/codes.spice`). The extracted source nodes carry about 430 fF of wiring each, which
 moved the nulls up by about six codes from the schematic's 29, 49 and 16, so the null at
-ss_cold lies eight codes below the top of the range.
+ss_cold lies eight codes below the top of the range, and the highest of 8 mismatch samples
+there lies 3.7 codes below it (`make trim-spread`).
 
 Three planted faults are caught in that run: the swapped DAC flip by function_typical,
 the detoured output wire (14 fF more on OUTP) by hd2_layout, and a sampler that leaves the
