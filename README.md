@@ -26,7 +26,9 @@ DAC are schematic transistors with estimated wire loads.
 ## Results
 
 Every figure below comes from `.ci/run` (`make test`) in a fresh clone of commit
-fa43d58 with an empty HOME, on 2026-12-20. The source is the extracted residue amplifier
+fa43d58 with an empty HOME, on 2026-12-20. The same run on commit a781cc2 (2026-12-21,
+about 124 minutes, both configurations SIGNOFF PASS) gave the same worst-corner figure on
+every row; its per-corner figures were not compared one by one. The source is the extracted residue amplifier
 (capacitance only) with the other blocks as schematic transistors with estimated wire
 loads, except the offset, HD2-mismatch and noise rows, which the specification states on
 schematic transistors and which here run with the same netlists, and the model rows,
@@ -70,8 +72,8 @@ Both configurations end in `SIGNOFF PASS` in that run: `signoff/cdl_amp.toml` (D
 LVS, extraction and the amplifier's settling row) and `signoff/viodeg.toml` (25 of 25
 spec items and 3 of 3 planted faults caught). The run took 116.6 minutes of wall time on
 eight cores. The open items in `signoff/pending` are the project's own and gate no row:
-the second stage's bias, the crossed corners on the extracted amplifier, the trim spread
-record, the 1% gain margin at ss_cold (0.98%), the cascode gate line's charge drawn from
+the second stage's bias, the crossed corners on the extracted amplifier, the 1% gain
+margin at ss_cold (0.98%), the cascode gate line's charge drawn from
 IBIAS, the near-Nyquist stretch goal, the model's HD3 with a cubic fitted at 0.2 V, and
 the temperature law of IREF.
 
