@@ -12,9 +12,10 @@ EXTRA = ("best_hd3", "best_hd2")
 
 
 def read_record(path):
-    """The first line of one re-trim record, as a dict."""
+    """The first line of one re-trim record, as a dict, with HD3 and HD2 at its trimmed code."""
     with open(path) as handle:
-        words = handle.readline().split()
+        first, *lines = handle.read().splitlines() or [""]
+    words = first.split()
     if len(words) != 2 * len(FIELDS) or tuple(words[0::2]) != FIELDS:
         raise measure.MeasureError(f"{path}: unreadable first line")
     record = dict(zip(words[0::2], words[1::2]))
@@ -26,8 +27,6 @@ def read_record(path):
     except ValueError as error:
         raise measure.MeasureError(f"{path}: {error}") from None
     # HD3 and HD2 at the trimmed code, from that code's line of the search
-    with open(path) as handle:
-        lines = handle.read().splitlines()[1:]
     for line in lines:
         words = line.split()
         if len(words) == 10 and words[0] == "code" and words[1] == str(record["best"]):

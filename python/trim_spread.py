@@ -102,7 +102,7 @@ def main():
 
     best, tried = search_near(lambda codes: hd_runs.hd_many([(code, 0.9) for code in codes],
                                                             header, netlist, folder), center)
-    null = null_code(tried)
+    figures = printed(best, tried)
 
     # keep the record where make trim-spread collects it
     target = os.path.join(deck.ROOT, "build", "trim_spread")
@@ -110,12 +110,13 @@ def main():
     name = f"{corner}_t{float(temp or 'nan'):g}_{sample}_seed{seed}.txt"
     with open(os.path.join(target, name), "w") as handle:
         handle.write(f"corner {corner} temp {temp} sample {sample} seed {seed} "
-                     f"amplifier {records.amplifier_source(netlist)} stored {center} best {best} null {null:.3f}\n")
+                     f"amplifier {records.amplifier_source(netlist)} stored {center} best {best} "
+                     f"null {figures['null_code']:.3f}\n")
         for code in sorted(tried):
-            figures = tried[code]
-            handle.write(f"code {code} a3 {figures['a3']:+.4e} hd3_dbc {figures['hd3_dbc']:.2f} "
-                         f"hd2_dbc {figures['hd2_dbc']:.2f} gain {figures['gain']:.4f}\n")
-    measure.report(printed(best, tried))
+            run = tried[code]
+            handle.write(f"code {code} a3 {run['a3']:+.4e} hd3_dbc {run['hd3_dbc']:.2f} "
+                         f"hd2_dbc {run['hd2_dbc']:.2f} gain {run['gain']:.4f}\n")
+    measure.report(figures)
 
 
 if __name__ == "__main__":
