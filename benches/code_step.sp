@@ -28,7 +28,7 @@ rinn vinn_src vinn 50
 .control
 save v(vinp) v(vinn) v(resp) v(resn) v(high) v(low) v(vdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 0.1n 3000n
+tran 0.1n 3000n 0 0.2n
 let vdiff_in = v(vinp) - v(vinn)
 let vdiff_res = v(resp) - v(resn)
 let supply = v(vdd)[0]

@@ -96,7 +96,7 @@ rinn vinn_src vinn 50
 .control
 save v(vinp) v(vinn) v(resp) v(resn) v(high) v(low) v(vdd) v(refp_src) v(refn_src)
 + i(vvdd) i(vrefp) i(vrefn)
-tran 0.1n 3400n
+tran 0.1n 3400n 0 0.2n
 let vdiff_in = v(vinp) - v(vinn)
 let vdiff_res = v(resp) - v(resn)
 

@@ -2,7 +2,7 @@ Testbenches
 ===========
 
 Every bench is a plain ngspice deck in ``benches/`` or a Python command that runs such
-decks, and ``signoff`` runs them at each corner with ``reltol=1e-4``. The benches feed the
+decks, and ``signoff`` runs them at each corner with ``reltol=3e-4``. The benches feed the
 stage through 50 ohm sources with 2 ns input edges and 150 ps clock edges through 100 ohm,
 load the residue with the next stage's input network (``benches/lib/next_stage.spice``),
 and take the references through 25 ohm.
@@ -72,6 +72,91 @@ corners, 90 comparator threshold samples and the code step bench. It is past the
 30 minutes that CI aims at, and on a machine with two cores it would take about four times
 as long, so the sample counts or the chain benches' cost must come down before the
 project moves to such a machine.
+
+Time step and tolerance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit a781cc2 took about 124 minutes, past the two hours that a landing
+allows, so the tolerance was relaxed from ``reltol=1e-4`` to ``3e-4`` and the chain decks
+(hd, gain, hd_cm_step, hd_nyquist, offset, stage, code_step and the model bench's fit and
+points decks) now limit the time step to 0.2 ns in place of the 0.1 ns that their print
+step implied. The thresholds, capture and amplifier benches keep their own steps. The
+table gives the hd bench at tt at the stored code 35, run from the deck that ``signoff``
+wrote in that CI run with only the options and the step changed (ngspice with
+``signoff``'s own init file, one thread). Time points are the transient time points
+that ngspice's ``rusage`` reported at the end of the run. The CPU times of the marked rows come from four
+runs side by side on an otherwise idle machine, the others from runs beside different
+loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - Largest step (ns)
+     - HD3 (dBc)
+     - HD2 (dBc)
+     - Gain
+     - Time points
+     - CPU time (s)
+   * - 1e-4
+     - 0.05
+     - -81.47
+     - -73.58
+     - 1.89517
+     - 49,742
+     - 390, other load
+   * - 1e-4
+     - 0.1
+     - -81.07
+     - -73.68
+     - 1.89518
+     - 35,504
+     - 261, marked
+   * - 1e-4
+     - 0.2
+     - -80.82
+     - -73.99
+     - 1.89529
+     - 28,682
+     - 243, marked
+   * - 1e-4
+     - 0.5
+     - -79.80
+     - -73.75
+     - 1.89551
+     - 24,344
+     - 246, other load
+   * - 3e-4
+     - 0.1
+     - -81.04
+     - -74.08
+     - 1.89486
+     - 28,367
+     - 210, marked
+   * - 3e-4
+     - 0.2
+     - -80.71
+     - -73.94
+     - 1.89461
+     - 21,109
+     - 170, marked
+   * - 1e-3
+     - 0.1
+     - -68.74
+     - -73.61
+     - 1.89452
+     - 22,558
+     - 147, other load
+
+At the chosen setting HD3 reads 0.36 dB above the old one, while halving the old step
+moves it 0.40 dB the other way, so the figures at -70 to -81 dBc keep about a decibel of
+numerical uncertainty. HD2 moves by 0.26 dB. The gain reads 0.03% low at tt and 0.07% low
+at ss_cold (1.7658 against 1.7671 at code 32), which errs towards the 1.75 limit.
+``reltol=1e-3`` loses HD3 altogether, and so does ngspice's device bypass
+(``bypass=1``, -68.2 dBc at 0.1 ns). Gear integration in place of the trapezoidal rule
+read -81.15 dBc at 0.1 ns and -80.30 dBc at 0.2 ns with more time points, and was not
+taken. The limit on the step alone saves only 7% of the CPU time, because the time points
+that it removes converge in one or two iterations.
 
 Run the records (``make temperature``, ``make iref-tc``, ``make trim-spread``, ``make
 sweep``) on an otherwise idle machine. ``signoff`` stops any ngspice run after 30 minutes
@@ -285,6 +370,8 @@ The hd bench was run at the trimmed code at tt with three tolerances (``make flo
 near -86.5 dBc, so at ``reltol=1e-4`` a figure below about -85 dBc only says that HD3 lies
 below that floor. The tighter tolerances move a3 at code 29 by about -7e-5, a quarter of
 the step from one code to the next, so code 29 stays the code nearest the null.
+This was measured on the first release's schematic amplifier. CI now runs at
+``reltol=3e-4`` with a 0.2 ns step (see Time step and tolerance).
 
 .. list-table::
    :header-rows: 1

@@ -80,8 +80,11 @@ First review
        CPU minutes.
      - serious
      - 32-sample sines after a 4-conversion amplitude pass, a short offset bench, faults
-       aimed at short benches.
-     - CPU table in ``doc/benches.rst``
+       aimed at short benches. Once the chain carried the comparators and the extracted
+       amplifier, CI took about 124 minutes on eight cores, so the tolerance went from
+       ``reltol=1e-4`` to ``3e-4`` with a 0.2 ns step in the chain decks.
+     - CPU table and the step and tolerance comparison in ``doc/benches.rst``; CI wall time
+       in the README
    * - DR9
      - Two planned faults would not be caught: an off-centroid C_DEG and a wrong DAC ratio
        in a model with no DAC-step parameter.

@@ -344,3 +344,16 @@ Re-trim search read a code that it had not run
    the secant search that replaced it runs only when it lands there. The lookup is gone
    and a test now runs a search that never visits the stored code and reads its printed
    figures. The record was kept as made, with its log; it was not run again.
+
+
+Continuous integration
+----------------------
+
+CI past its two hours
+   The landing's CI run of the closing commit of the records stopped at its 7,200 s limit:
+   the stage's 25 rows had passed in 6,442 s, and the planted faults, which take about
+   15 minutes, were cut off. A fresh-clone run of the commit before had taken about 124
+   minutes on eight cores. The chain benches ran at ``reltol=1e-4`` with the 0.1 ns step
+   that their print step implied. CI now runs at ``reltol=3e-4`` with a 0.2 ns step in the
+   chain decks, which cuts the CPU time of an hd run by a third and moves HD3 at tt by
+   0.36 dB (Testbenches, section Time step and tolerance).

@@ -15,7 +15,7 @@ binn vinn_src 0 V = 2*vcm - v(vinp_src)
 
 .control
 save v(vinp) v(vinn) v(resp) v(resn)
-tran 0.1n $&stop_time
+tran 0.1n $&stop_time 0 0.2n
 let vdiff_in = v(vinp) - v(vinn)
 let vdiff_res = v(resp) - v(resn)
 let count = samples

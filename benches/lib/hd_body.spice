@@ -23,7 +23,7 @@ binn vinn_src 0 V = vcm + cm_step*v(square) - 0.5*(dc_level*v(square) + amplitud
 save v(vinp) v(vinn) v(resp) v(resn) v(topp) v(topn) v(vb) v(cycle_count)
 
 * set the amplitude for a 1.00 Vpp-diff residue from four conversions at +-dc_level
-tran 0.1n 250n
+tran 0.1n 250n 0 0.2n
 let vdiff_res = v(resp) - v(resn)
 * periods 3 and 4 convert +dc_level and -dc_level (0.25 V)
 meas tran m_high find vdiff_res at=196.9n
@@ -36,7 +36,7 @@ alterparam amplitude=$&sine_amplitude
 reset
 
 * one warm-up conversion, then the sine
-tran 0.1n 1650n
+tran 0.1n 1650n 0 0.2n
 let vdiff_in = v(vinp) - v(vinn)
 let vdiff_res = v(resp) - v(resn)
 let count = 32

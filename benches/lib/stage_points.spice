@@ -23,7 +23,7 @@ rinn vinn_src vinn 50
 
 .control
 save v(vinp) v(vinn) v(resp) v(resn) v(high) v(low) v(vdd)
-tran 0.1n $&stop_time
+tran 0.1n $&stop_time 0 0.2n
 let vdiff_in = v(vinp) - v(vinn)
 let vdiff_res = v(resp) - v(resn)
 
