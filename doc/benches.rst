@@ -172,7 +172,7 @@ Model bench
 The model bench (``python/model.py``) fits the stage model of ``model/viodeg_stage.sv`` to
 transistor runs at its corner, runs the model in Icarus Verilog, and prints the model's
 figures and its fitted parameters. Its transistor runs take the corner's header and cells
-from ``signoff``, two side by side (``SWEEP_JOBS``), and the bias code is read from
+from ``signoff``, four side by side (``SWEEP_JOBS`` overrides that), and the bias code is read from
 ``trim/codes.spice``.
 
 .. list-table::

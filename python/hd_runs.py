@@ -23,9 +23,9 @@ def hd_at(code, header, netlist, folder, vcm=0.9):
     return post_hd.hd_figures(run_folder)
 
 
-def jobs():
-    """ngspice runs side by side in one command bench: SWEEP_JOBS, 2 by default."""
-    return int(os.environ.get("SWEEP_JOBS", "2"))
+def jobs(default=2):
+    """ngspice runs side by side in one command bench: SWEEP_JOBS, else the bench's default."""
+    return int(os.environ.get("SWEEP_JOBS", str(default)))
 
 
 def hd_many(points, header, netlist, folder):

@@ -27,6 +27,10 @@ THRESHOLD_V = 0.125
 # seeds of the comparator mismatch runs
 SEEDS = (1, 2, 3)
 
+# Run four transistor decks side by side, so that the stage ramp, the longest, sets the
+# bench's wall time when the machine is otherwise idle (the planted faults).
+MODEL_JOBS = 4
+
 # D = +-1 levels for the DAC step, and the fine ramps through both thresholds
 DAC_LEVELS = (0.2, 0.3, 0.4, -0.2, -0.3, -0.4)
 RAMP_STEP_V = 0.001
@@ -267,7 +271,7 @@ def thresholds_run(name, header, netlist, folder, seed=None):
 
 
 def transistor_runs(code, header, netlist, folder):
-    """Every transistor simulation of the bench, jobs() side by side, longest first."""
+    """Every transistor simulation of the bench, MODEL_JOBS side by side, longest first."""
     runs = {
         "stage": lambda: run_deck("stage", "Viodeg stage on a ramp", deck.body(os.path.join(BENCHES, "stage.sp")),
                                   folder, header, netlist),
@@ -285,7 +289,7 @@ def transistor_runs(code, header, netlist, folder):
                                                                           folder, seed))
     runs["noise"] = lambda: run_deck("noise", "Amplifier noise at the mid-integration operating point",
                                      deck.body(os.path.join(BENCHES, "noise.sp")), folder, header, netlist)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=hd_runs.jobs()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=hd_runs.jobs(MODEL_JOBS)) as pool:
         futures = {name: pool.submit(run) for name, run in runs.items()}
         return {name: future.result() for name, future in futures.items()}
 

@@ -19,3 +19,15 @@ def test_sweep_codes():
     assert sweep.sweep_codes(8, 63)[-3:] == [61, 62, 63]
     with pytest.raises(measure.MeasureError):
         sweep.sweep_codes(0, 35)
+
+
+def test_jobs_default_and_override(monkeypatch):
+    import hd_runs
+    monkeypatch.delenv("SWEEP_JOBS", raising=False)
+    assert hd_runs.jobs() == 2
+    assert hd_runs.jobs(4) == 4
+    monkeypatch.setenv("SWEEP_JOBS", "3")
+    assert hd_runs.jobs(4) == 3
+    monkeypatch.setenv("SWEEP_JOBS", "three")
+    with pytest.raises(ValueError):
+        hd_runs.jobs()
