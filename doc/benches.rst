@@ -332,6 +332,10 @@ You can run a plain staircase over both windows with ``--at search=0`` (324
 conversions). At tt without mismatch it gives the same transition points as the search
 and takes 936 s of CPU time, so the row runs the search.
 
+The table comes from the 30-sample runs of 2026-12-20 at ``reltol=1e-4``. In the CI run of
+commit 45625e6, at ``reltol=3e-4``, the worst errors are 12.25, 11.75 and 11.75 mV at tt,
+ss_cold and ff_hot.
+
 .. list-table::
    :header-rows: 1
 

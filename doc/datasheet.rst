@@ -174,24 +174,29 @@ part can keep.
      - -51.4
      - the same search's run at code 32
    * - HD3 at the stored code, trimmed (dBc)
-     - -81.1
-     - -78.6
-     - -79.5
-     - CI run of commit fa43d58, row hd3_trimmed
+     - -80.7
+     - -77.0
+     - -79.6
+     - CI run of commit 45625e6, row hd3_trimmed
    * - Gain at code 32, untrimmed
-     - 1.870
-     - 1.7671
-     - 1.967
-     - CI run of commit fa43d58, row gain
+     - 1.869
+     - 1.7658
+     - 1.966
+     - CI run of commit 45625e6, row gain
    * - Input-referred offset sigma before trim, 30 samples (mV)
      - 1.82
      - 1.79
      - 1.85
-     - CI run of commit fa43d58, rows offset_sigma and offset_sigma_corners (schematic
+     - CI run of commit 45625e6, rows offset_sigma and offset_sigma_corners (schematic
        transistors with the extracted amplifier)
 
+The ``make trim`` runs, and every record in the Records section, were made at
+``reltol=1e-4`` with a 0.1 ns step, before CI moved to ``3e-4`` and 0.2 ns (the testbench
+guide, section Time step and tolerance). In the CI run of commit 45625e6 the model bench's
+hd run at code 32 reads -60.2, -42.4 and -51.3 dBc at tt, ss_cold and ff_hot.
+
 No trim acts on the offset. The comparators need no trim either: their worst threshold
-error over 30 mismatch samples is 12.25 mV at every corner, within the 30 mV that the
+error over 30 mismatch samples is at most 12.25 mV at every corner, within the 30 mV that the
 redundancy is budgeted for.
 
 To trim a part, convert a full-scale sine with D held at zero and measure the residue's
@@ -204,8 +209,8 @@ the null, so the trimmed HD3 depends on how close the nearest code lies to the n
 After a code change, wait 5 conversions before you use the residue. The bias DAC steers
 each unit's current between the amplifier and a dump, so its mirror gates never move, and
 the residual settling comes from the amplifier's bias node. With a step from code 29 to
-33 the gain holds within 0.1% of its final value after 4 conversions at tt and ff_hot and 5 at ss_cold (CI run of commit
-fa43d58, row code_step).
+33 the gain holds within 0.1% of its final value after 5 conversions at tt and 4 at ss_cold
+and ff_hot (CI run of commit 45625e6, row code_step).
 
 Mismatch and temperature move the null, which is why the trim is per part and repeated
 when the temperature changes.
@@ -353,7 +358,7 @@ The model bench (``python/model.py``, row ``model`` of the sign-off) fits these 
 corner and checks the model against transistor runs that it was not fitted to.
 
 The fitted parameters and the model's figures, from the model bench in the CI run of
-commit fa43d58 (``.ci/run`` in a fresh clone, 2026-12-20):
+commit 45625e6 (``.ci/run`` in a fresh clone, 2026-12-21):
 
 .. list-table::
    :header-rows: 1
@@ -363,28 +368,28 @@ commit fa43d58 (``.ci/run`` in a fresh clone, 2026-12-20):
      - ss_cold (code 55)
      - ff_hot (code 21)
    * - G
-     - 1.8944
-     - 1.9355
-     - 1.8607
+     - 1.8938
+     - 1.9347
+     - 1.8606
    * - a2 (1/V)
-     - -3.5e-4
-     - 2.7e-5
+     - -2.1e-4
+     - 1.5e-4
      - -2.2e-4
    * - a3 (1/V^2)
-     - 4.11e-3
-     - 3.78e-3
-     - 4.95e-3
+     - 4.74e-3
+     - 2.99e-3
+     - 2.15e-3
    * - v_os (mV)
-     - 0.097
-     - 0.107
-     - 0.088
+     - 0.082
+     - 0.094
+     - 0.075
    * - V_DAC (V)
-     - 0.25024
-     - 0.25020
-     - 0.25051
+     - 0.25019
+     - 0.25019
+     - 0.25045
    * - e_hi, e_lo, worst of three seeds (mV)
      - 4.75, 4.25
-     - 4.75, 4.25
+     - 4.25, 4.25
      - 5.25, 4.25
    * - sigma_n (uV rms)
      - 157.5
@@ -392,20 +397,20 @@ commit fa43d58 (``.ci/run`` in a fresh clone, 2026-12-20):
      - 190.8
    * - SNDR, ideal 9-bit backend with 1/G correction (dB)
      - 60.07
-     - 60.44
-     - 58.93
+     - 60.46
+     - 59.18
    * - Model gain on the stage ramp against the transistors' (%)
      - 0.22
-     - 0.22
-     - 0.23
+     - 0.21
+     - 0.24
    * - Output spread of one DC input against sigma_n x G (%)
      - 0.55
      - 0.55
      - 0.55
    * - HD3 at code 32, model and transistors (dBc)
-     - -60.1, -60.4
-     - -42.1, -42.5
-     - -51.7, -51.4
+     - -60.0, -60.2
+     - -42.1, -42.4
+     - -51.6, -51.3
    * - Decision transitions, model and whole stage, 1 mV steps (mV)
      - +-124.5, +-124.5
      - +-124.5, +-124.5
@@ -417,7 +422,7 @@ backend, so the model also has its own rows against the transistors (spread, HD3
 32, transitions), each judged at every corner.
 
 The model is a cubic. Three codes from the null a fifth-order term carries most of the
-third harmonic at full scale, so a cubic fitted to a 0.2 V sine at code 32 reads HD3 3.2
+third harmonic at full scale, so a cubic fitted to a 0.2 V sine at code 32 reads HD3 4.0
 dB low at tt in the CI run. Fit the model at the amplitude at which you use it.
 
 The model's spectrum at each corner (``make spectrum`` with the parameters above,

@@ -286,7 +286,7 @@ unless a row says extracted.
      - serious
      - HD2 (16 samples) and offset (30 samples) run at ss_cold and ff_hot as well. The
        thresholds bench runs both comparators with the ladder and the sampler, and the
-       worst threshold error over 30 samples is 12.25 mV at every corner.
+       worst threshold error over 30 samples is at most 12.25 mV at every corner.
      - project rows hd2_mismatch_corners, offset_sigma_corners and comparator_thresholds
    * - R8
      - ``make sim`` failed on a fresh machine, because nothing installed matplotlib.

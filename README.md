@@ -26,9 +26,7 @@ DAC are schematic transistors with estimated wire loads.
 ## Results
 
 Every figure below comes from `.ci/run` (`make test`) in a fresh clone of commit
-fa43d58 with an empty HOME, on 2026-12-20. The same run on commit a781cc2 (2026-12-21,
-about 124 minutes, both configurations SIGNOFF PASS) gave the same worst-corner figure on
-every row; its per-corner figures were not compared one by one. The source is the extracted residue amplifier
+45625e6 with an empty HOME, on 2026-12-21. The source is the extracted residue amplifier
 (capacitance only) with the other blocks as schematic transistors with estimated wire
 loads, except the offset, HD2-mismatch and noise rows, which the specification states on
 schematic transistors and which here run with the same netlists, and the model rows,
@@ -37,45 +35,52 @@ ss_cold is ss at 1.71 V and 0 C with high R and C, and ff_hot is ff at 1.89 V an
 low R and C. The margin is the distance of the worst corner from the limit. The datasheet
 (`doc/datasheet.rst`) gives every row of that run with its least and greatest value.
 
+The chain benches run at `reltol=3e-4` with a 0.2 ns step, which CI needs to finish within
+two hours. Against the earlier `reltol=1e-4` and 0.1 ns (CI run of commit fa43d58, whose
+worst-corner figures the run of commit a781cc2 repeated), the worst corner of each HD3 row
+moved by at most 1.6 dB (hd3_trimmed, -77.0 dBc at ss_cold against -78.6 dBc), that of
+each HD2 row by at most 1.1 dB (hd2_layout, -72.6 against -73.7 dBc) and the gain by
+0.07%, and code_step at tt went from 4 to 5 conversions, the row's limit.
+`doc/benches.rst` compares the settings on the hd bench.
+
 | Figure | Limit | tt | ss_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|
-| Reconstruction error on the ramp | at most 2 LSB | 0.41 | 0.54 | 0.76 | 1.24 LSB | met |
-| HD3 at 1 Vpp-diff residue, stored code | at most -60 dBc | -81.1 | -78.6 | -79.5 | 18.6 dB | met |
-| HD3 after trim at tt (stretch) | at most -70 dBc | -81.1 | | | 11.1 dB | met |
-| Gain at the power-on code 32 | 1.75 to 2.0 | 1.870 | 1.7671 | 1.967 | 0.98% at ss_cold, 1.7% at ff_hot | met |
-| Gain at code 32 at 0 C and 70 C | 1.75 to 2.0 | 1.851, 1.888 | 1.7671, 1.797 | 1.933, 1.967 | 0.98%, 1.7% | met |
-| HD2 on the extracted amplifier, no mismatch | at most -70 dBc | -73.7 | -73.8 | -75.3 | 3.7 dB | met |
-| HD2, worst of 16 mismatch samples | at most -55 dBc | -66.7 | -62.8 | -70.0 | 7.8 dB | met |
+| Reconstruction error on the ramp | at most 2 LSB | 0.39 | 0.56 | 0.80 | 1.20 LSB | met |
+| HD3 at 1 Vpp-diff residue, stored code | at most -60 dBc | -80.7 | -77.0 | -79.6 | 17.0 dB | met |
+| HD3 after trim at tt (stretch) | at most -70 dBc | -80.7 | | | 10.7 dB | met |
+| Gain at the power-on code 32 | 1.75 to 2.0 | 1.869 | 1.7658 | 1.966 | 0.90% at ss_cold, 1.7% at ff_hot | met |
+| Gain at code 32 at 0 C and 70 C | 1.75 to 2.0 | 1.851, 1.888 | 1.7658, 1.797 | 1.933, 1.966 | 0.90%, 1.7% | met |
+| HD2 on the extracted amplifier, no mismatch | at most -70 dBc | -73.9 | -72.6 | -74.9 | 2.6 dB | met |
+| HD2, worst of 16 mismatch samples | at most -55 dBc | -66.7 | -63.0 | -69.5 | 8.0 dB | met |
 | Input-referred offset sigma, 30 samples | at most 4 mV | 1.82 | 1.79 | 1.85 | 2.15 mV | met |
-| Residue settling, 22 ns into the amplify phase | at most 1 mV | 0.0056 | 0.0105 | 0.028 | 0.97 mV | met |
-| Residue settling, amplifier alone (`signoff/cdl_amp.toml`) | at most 1 mV | 0.0091 | 0.0176 | 0.142 | 0.86 mV | met |
+| Residue settling, 22 ns into the amplify phase | at most 1 mV | 0.0055 | 0.0102 | 0.028 | 0.97 mV | met |
+| Residue settling, amplifier alone (`signoff/cdl_amp.toml`, `reltol=1e-4`) | at most 1 mV | 0.0091 | 0.0176 | 0.142 | 0.86 mV | met |
 | Input-referred noise, .noise estimate with kT/C | at most 200 uVrms | 157 | 143 | 191 | 9 uVrms | met |
 | Power at 20 MS/s | at most 0.9 mW | 0.287 | | | 0.61 mW | met |
-| HD3 with the input common mode stepping 20 mV | at most -60 dBc | -77.2 | -74.1 | -88.1 | 14.1 dB | met |
-| HD3 near Nyquist (9.375 MHz), stored code | at most -60 dBc | -69.6 | -65.9 | -75.0 | 5.9 dB | met |
-| HD3 near Nyquist at tt (stretch) | at most -70 dBc | -69.6 | | | | missed by 0.4 dB (stretch, gates nothing) |
-| hd bench gain against the ramp's fitted gain | at most 0.5% | 0.35 | 0.11 | 0.47 | 0.03% | met |
+| HD3 with the input common mode stepping 20 mV | at most -60 dBc | -75.4 | -73.7 | -89.9 | 13.7 dB | met |
+| HD3 near Nyquist (9.375 MHz), stored code | at most -60 dBc | -69.8 | -66.4 | -76.5 | 6.4 dB | met |
+| HD3 near Nyquist at tt (stretch) | at most -70 dBc | -69.8 | | | | missed by 0.2 dB (stretch, gates nothing) |
+| hd bench gain against the ramp's fitted gain | at most 0.5% | 0.33 | 0.12 | 0.46 | 0.04% | met |
 | Capture holds against a decision 6 ns after the PH2 rise | 0 changes | 0 | 0 | 0 | | met |
-| Conversions until the gain holds within 0.1% after a code step from 29 to 33 | at most 5 | 4 | 5 | 4 | 0 at ss_cold | met |
-| Comparator threshold error, worst of 30 mismatch samples | at most 30 mV | 12.25 | 12.25 | 12.25 | 17.75 mV | met |
-| Model gain against the transistors, the model's own output on the stage ramp | at most 1.5% | 0.22 | 0.22 | 0.23 | 1.27% | met |
-| Model SNDR, 9-bit ideal backend (judged at ss_cold) | at least 58 dB | | 60.4 | | 2.4 dB | met |
+| Conversions until the gain holds within 0.1% after a code step from 29 to 33 | at most 5 | 5 | 4 | 4 | 0 at tt | met |
+| Comparator threshold error, worst of 30 mismatch samples | at most 30 mV | 12.25 | 11.75 | 11.75 | 17.75 mV | met |
+| Model gain against the transistors, the model's own output on the stage ramp | at most 1.5% | 0.22 | 0.21 | 0.24 | 1.26% | met |
+| Model SNDR, 9-bit ideal backend (judged at ss_cold) | at least 58 dB | | 60.5 | | 2.5 dB | met |
 | Model output spread of one DC input against sigma_n x G | at most 20% | 0.55 | 0.55 | 0.55 | 19.4% | met |
-| Model HD3 at code 32 against the transistors' hd run, cubic fitted at 0.26 V | at most 3 dB | 0.25 | 0.35 | 0.25 | 2.65 dB | met |
-| The same, cubic fitted at 0.2 V (stretch) | at most 3 dB | 3.16 | 0.98 | 1.73 | | missed by 0.16 dB at tt (stretch, gates nothing) |
+| Model HD3 at code 32 against the transistors' hd run, cubic fitted at 0.26 V | at most 3 dB | 0.22 | 0.25 | 0.33 | 2.67 dB | met |
+| The same, cubic fitted at 0.2 V (stretch) | at most 3 dB | 4.02 | 0.82 | 1.79 | | missed by 1.02 dB at tt (stretch, gates nothing) |
 | Model decision transitions against the whole stage, 1 mV steps | at most 5 mV | 0 | 0 | 0 | 5 mV | met |
 
-The model's SNDR at tt and ff_hot, which the row does not judge, is 60.07 and 58.93 dB in
+The model's SNDR at tt and ff_hot, which the row does not judge, is 60.07 and 59.18 dB in
 the same run.
 
 Both configurations end in `SIGNOFF PASS` in that run: `signoff/cdl_amp.toml` (DRC,
 LVS, extraction and the amplifier's settling row) and `signoff/viodeg.toml` (25 of 25
-spec items and 3 of 3 planted faults caught). The run took 116.6 minutes of wall time on
-eight cores. The open items in `signoff/pending` are the project's own and gate no row:
-the second stage's bias, the crossed corners on the extracted amplifier, the 1% gain
-margin at ss_cold (0.98%), the cascode gate line's charge drawn from
-IBIAS, the near-Nyquist stretch goal, the model's HD3 with a cubic fitted at 0.2 V, and
-the temperature law of IREF.
+spec items and 3 of 3 planted faults caught). CI_TIME_SENTENCE The open items in
+`signoff/pending` are the project's own and gate no row: the second stage's bias, the
+crossed corners on the extracted amplifier, the 1% gain margin at ss_cold (0.90%), the
+cascode gate line's charge drawn from IBIAS, the near-Nyquist stretch goal, the model's
+HD3 with a cubic fitted at 0.2 V, and the temperature law of IREF.
 
 The stored bias codes are 35 at tt, 55 at ss_cold and 21 at ff_hot (`make trim` of
 2026-12-20 on the extracted amplifier with both comparators on the chain,
@@ -90,7 +95,8 @@ positive side's B DAC unit out by model_sndr. In the last, for D = +1 only the n
 side's unit flips, so the transistors' D = +1 residues nearly vanish; on a patched copy
 the model bench at ss_cold read an SNDR of 31.1 dB (`signoff sim` before the CI run).
 
-The records that CI does not make are listed in the datasheet with their commands.
+The records that CI does not make are listed in the datasheet with their commands. They
+were made at `reltol=1e-4` with a 0.1 ns step, before CI moved to `3e-4` and 0.2 ns.
 `make temperature` (2026-12-20, extracted amplifier) shows the null moving by seven to
 eight codes from 0 to 70 C at every corner with IREF proportional to absolute
 temperature, so HD3 at the stored code misses -60 dBc at 4 of the 6 off-temperature points
@@ -102,7 +108,7 @@ the stored code's neighbours at each corner (`results/sweep_*.csv`, `doc/figures
 at each corner at 0 and 70 C: every null lies inside the code range (19.3 to 59.3), HD3 at
 each trimmed code is at most -72.5 dBc, and the slow corner at 0 C leaves 3.7 codes above
 its highest null (`results/trim_spread.txt`; that run exited 1 on a lookup after every
-search had written its record, fixed afterwards). The common-mode sweep (`make cm-sweep`) are records of the first release's schematic
+search had written its record, fixed afterwards). The common-mode sweep (`make cm-sweep`) is a record of the first release's schematic
 amplifier. Outside the specified input common mode of 0.9 V within 20 mV, HD3 at the tt code
 rose to -58.0 dBc at 0.80 V and -63.1 dBc at 1.00 V.
 
@@ -215,16 +221,16 @@ res = G (x + a2 x^2 + a3 x^3) + v_os
 
 The parameters are fitted at each corner by the model bench (`signoff sim
 signoff/viodeg.toml model`) at the stored bias code. The table gives the values fitted in
-the CI run of commit fa43d58.
+the CI run of commit 45625e6.
 
 | Parameter | Unit | tt | ss_cold | ff_hot | Fitted to |
 |---|---|---|---|---|---|
-| G | V/V | 1.8944 | 1.9355 | 1.8607 | a cubic through a D = 0 sine of 0.26 V on the chain |
-| a2 | 1/V | -3.5e-4 | 2.7e-5 | -2.2e-4 | the same cubic |
-| a3 | 1/V^2 | 4.1e-3 | 3.8e-3 | 4.9e-3 | the same cubic |
-| v_os | mV | 0.097 | 0.107 | 0.088 | the same cubic |
-| V_DAC | V | 0.25024 | 0.25020 | 0.25051 | whole-stage conversions at +-0.2, +-0.3 and +-0.4 V |
-| e_hi | mV | 4.75 | 4.75 | 5.25 | the worst of three seeded mismatch runs of the comparator bench |
+| G | V/V | 1.8938 | 1.9347 | 1.8606 | a cubic through a D = 0 sine of 0.26 V on the chain |
+| a2 | 1/V | -2.1e-4 | 1.5e-4 | -2.2e-4 | the same cubic |
+| a3 | 1/V^2 | 4.7e-3 | 3.0e-3 | 2.1e-3 | the same cubic |
+| v_os | mV | 0.082 | 0.094 | 0.075 | the same cubic |
+| V_DAC | V | 0.25019 | 0.25019 | 0.25045 | whole-stage conversions at +-0.2, +-0.3 and +-0.4 V |
+| e_hi | mV | 4.75 | 4.25 | 5.25 | the worst of three seeded mismatch runs of the comparator bench |
 | e_lo | mV | 4.25 | 4.25 | 4.25 | the same runs |
 | sigma_n | uVrms | 157 | 143 | 191 | the noise bench's input-referred estimate |
 | seed | | 1 | 1 | 1 | an integer that fixes the noise sequence |
