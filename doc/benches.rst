@@ -13,7 +13,8 @@ CPU time
 The chain benches (hd, gain, hd_cm_step, hd_nyquist, floor, offset, trim and the sweeps)
 carry both comparators, the ladder and the extracted amplifier. Their comparators resolve
 at every conversion, which forces short time steps, so one hd run costs about ten times
-what it did on the first chain. The table gives CPU seconds for one run at tt.
+what it did on the first chain. The table gives CPU seconds for one run at tt, measured
+at ``reltol=1e-4`` with 0.1 ns steps, before the change described below.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +73,18 @@ corners, 90 comparator threshold samples and the code step bench. It is past the
 30 minutes that CI aims at, and on a machine with two cores it would take about four times
 as long, so the sample counts or the chain benches' cost must come down before the
 project moves to such a machine.
+
+After the change of tolerance and step below, ``.ci/run`` in a fresh clone of commit
+05ed77f took 97.2 minutes (the stage's rows 4,978 s, its faults 793 s, 652 minutes of user
+CPU time). Against the run of commit a781cc2, the mean wall time of an hd run in the loaded
+machine fell from 353 s to 270 s, that of a stage run from 794 s to 521 s and that of an
+offset run from 57 s to 43 s. Two more changes then shortened the ends of the run without
+changing a figure (the two runs' values are identical). The project rows now start the
+longest single runs (code_step, hd_nyquist, gain_agreement) before the mismatch samples,
+because the code step and near-Nyquist runs had run alone for the last seven minutes. The
+model bench runs four decks side by side, so that at ss_cold its stage ramp alone sets
+its time in the fault stage. In the run of commit 45625e6 CI took
+78.0 minutes (the stage's rows 4,139 s, its faults 492 s, 575 minutes of user CPU time).
 
 Time step and tolerance
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -461,7 +461,7 @@ and its result file holds the command that made it.
      - State
    * - Model spectrum at each corner
      - ``make spectrum``
-     - model, parameters of the CI run of commit fa43d58, 2026-12-20
+     - model, parameters of the CI run of commit 45625e6, 2026-12-21
      - ``results/model_spectrum.txt``, ``doc/figures/model_spectrum.png``
    * - HD3 at the stored codes at 0, 27 and 70 C
      - ``make temperature``

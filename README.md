@@ -76,7 +76,9 @@ the same run.
 
 Both configurations end in `SIGNOFF PASS` in that run: `signoff/cdl_amp.toml` (DRC,
 LVS, extraction and the amplifier's settling row) and `signoff/viodeg.toml` (25 of 25
-spec items and 3 of 3 planted faults caught). CI_TIME_SENTENCE The open items in
+spec items and 3 of 3 planted faults caught). The run took 78.0 minutes of wall time on eight cores (575 minutes of user CPU time, the
+stage's rows 4,139 s and its faults 492 s), against about 124 minutes for commit a781cc2
+at `reltol=1e-4`, and it is still well past the 30 minutes that CI aims at. The open items in
 `signoff/pending` are the project's own and gate no row: the second stage's bias, the
 crossed corners on the extracted amplifier, the 1% gain margin at ss_cold (0.90%), the
 cascode gate line's charge drawn from IBIAS, the near-Nyquist stretch goal, the model's
