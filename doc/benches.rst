@@ -83,23 +83,23 @@ changing a figure (the two runs' values are identical). The project rows now sta
 longest single runs (code_step, hd_nyquist, gain_agreement) before the mismatch samples,
 because the code step and near-Nyquist runs had run alone for the last seven minutes. The
 model bench runs four decks side by side, so that at ss_cold its stage ramp alone sets
-its time in the fault stage. In the run of commit 45625e6 CI took
-78.0 minutes (the stage's rows 4,139 s, its faults 492 s, 575 minutes of user CPU time).
+its time in the fault stage. In the run of commit 45625e6 CI took 78.0 minutes (the
+stage's rows 4,139 s, its faults 492 s, 575 minutes of user CPU time).
 
 Time step and tolerance
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The CI run of commit a781cc2 took about 124 minutes, past the two hours that a landing
 allows, so the tolerance was relaxed from ``reltol=1e-4`` to ``3e-4`` and the chain decks
-(hd, gain, hd_cm_step, hd_nyquist, offset, stage, code_step and the model bench's fit and
-points decks) now limit the time step to 0.2 ns in place of the 0.1 ns that their print
-step implied. The thresholds, capture and amplifier benches keep their own steps. The
-table gives the hd bench at tt at the stored code 35, run from the deck that ``signoff``
-wrote in that CI run with only the options and the step changed (ngspice with
-``signoff``'s own init file, one thread). Time points are the transient time points
-that ngspice's ``rusage`` reported at the end of the run. The CPU times of the marked rows come from four
-runs side by side on an otherwise idle machine, the others from runs beside different
-loads.
+(hd, gain, hd_cm_step, hd_nyquist, offset, stage, code_step, the model bench's fit and
+points decks, and the record benches built on the hd deck) now limit the time step to
+0.2 ns in place of the 0.1 ns that their print step implied. The thresholds, capture and
+amplifier benches keep their own steps. The table gives the hd bench at tt at the stored
+code 35, run from the deck that ``signoff`` wrote in that CI run with only the options
+and the step changed (ngspice with ``signoff``'s own init file, one thread). Time points
+are the transient time points that ngspice's ``rusage`` reported at the end of the run.
+The CPU times of the marked rows come from four runs side by side on an otherwise idle
+machine, the others from runs beside different loads.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +185,8 @@ Model bench
 The model bench (``python/model.py``) fits the stage model of ``model/viodeg_stage.sv`` to
 transistor runs at its corner, runs the model in Icarus Verilog, and prints the model's
 figures and its fitted parameters. Its transistor runs take the corner's header and cells
-from ``signoff``, four side by side (``SWEEP_JOBS`` overrides that), and the bias code is read from
-``trim/codes.spice``.
+from ``signoff``, four side by side (``SWEEP_JOBS`` overrides that), and the bias code is
+read from ``trim/codes.spice``.
 
 .. list-table::
    :header-rows: 1

@@ -8,6 +8,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
+import hd_runs  # noqa: E402
 import measure  # noqa: E402
 import sweep  # noqa: E402
 
@@ -22,7 +23,6 @@ def test_sweep_codes():
 
 
 def test_jobs_default_and_override(monkeypatch):
-    import hd_runs
     monkeypatch.delenv("SWEEP_JOBS", raising=False)
     assert hd_runs.jobs() == 2
     assert hd_runs.jobs(4) == 4
