@@ -79,8 +79,11 @@ test: deps netlist layout pytest model signoff
 
 # stage ramp at typical, with its plot
 sim: deps netlist layout
-	signoff sim $(CONFIG) stage --corner tt --samples 0
-	$(PYTHON) python/plot_stage.py build/signoff/viodeg.sim.stage/spec/stage/tt/stage.txt doc/figures/stage_ramp.png
+	@mkdir -p build
+	@status=0; signoff sim $(CONFIG) stage --corner tt --samples 0 > build/sim_stage.txt || status=$$?; \
+	  cat build/sim_stage.txt; exit $$status
+	$(PYTHON) python/plot_stage.py build/signoff/viodeg.sim.stage/spec/stage/tt/stage.txt build/sim_stage.txt \
+	    doc/figures/stage_ramp.png
 
 # bias code search at every corner, written to trim/codes.spice
 trim: netlist layout

@@ -13,7 +13,6 @@ import numpy as np
 import deck
 import hd_runs
 import measure
-import post_stage
 import post_thresholds
 import write_codes
 
@@ -30,6 +29,10 @@ SEEDS = (1, 2, 3)
 # Run four transistor decks side by side, so that the stage ramp, the longest, sets the
 # bench's wall time when the machine is otherwise idle (the planted faults).
 MODEL_JOBS = 4
+
+# Every fourth level of the stage bench's 52-level ramp and its last: the gain fitted to
+# these 14 conversions is within 0.02% of the whole ramp's at tt (doc/benches.rst)
+RAMP_LEVELS = tuple(round(-0.49 + 0.98 * index / 51, 9) for index in list(range(0, 52, 4)) + [51])
 
 # D = +-1 levels for the DAC step, and the fine ramps through both thresholds
 DAC_LEVELS = (0.2, 0.3, 0.4, -0.2, -0.3, -0.4)
@@ -273,8 +276,8 @@ def thresholds_run(name, header, netlist, folder, seed=None):
 def transistor_runs(code, header, netlist, folder):
     """Every transistor simulation of the bench, MODEL_JOBS side by side, longest first."""
     runs = {
-        "stage": lambda: run_deck("stage", "Viodeg stage on a ramp", deck.body(os.path.join(BENCHES, "stage.sp")),
-                                  folder, header, netlist),
+        "ramp": lambda: run_deck("ramp", "Viodeg stage on a short ramp", points_body(RAMP_LEVELS, code), folder,
+                                 header, netlist),
         "points": lambda: run_deck("points", "Viodeg stage at DAC levels and through both thresholds",
                                    points_body(list(DAC_LEVELS) + transition_levels(), code), folder, header, netlist),
         "hd32": lambda: hd_record(POWER_ON_CODE, header, netlist, folder),
@@ -332,8 +335,9 @@ def main():
 
     # gain on the stage's own ramp points, model against transistors, worst threshold errors
     print("model: gain on the stage ramp", file=sys.stderr)
-    stage = measure.read_table(os.path.join(runs["stage"], "stage.txt"), ["vin"])
-    gain_stage = post_stage.stage_figures(runs["stage"])["gain_fit"]
+    stage = measure.read_table(os.path.join(runs["ramp"], "points.txt"), ["vin", "res", "high", "low", "vdd"])
+    stage_code = measure.decisions(stage["high"], stage["low"], stage["vdd"][0])
+    gain_stage = measure.stage_gain(stage["vin"], stage_code, stage["res"])
     ramp_code, ramp_res = run_model(params, stage["vin"], os.path.join(models, "ramp"))
     gain_model = measure.stage_gain(stage["vin"], ramp_code, ramp_res)
 

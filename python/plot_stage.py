@@ -1,5 +1,6 @@
 # Stage ramp plot
 
+import re
 import sys
 
 import matplotlib
@@ -10,9 +11,30 @@ import matplotlib.pyplot as plt  # noqa: E402
 import measure  # noqa: E402
 
 RAMP = 52
+CELLS = ("sampler", "threshold_ladder", "strongarm", "cdl_amp", "bias_dac")
 
 
-def main(table_path, png_path):
+def netlist_source(note):
+    """The title's source from signoff's note, which names the cells simulated from their
+    schematics; every other cell of the stage was simulated from its extraction."""
+    found = re.findall(r"^Not a sign-off\. Schematic of ([a-z_, ]+);", note, re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasureError("signoff's output names no schematic cells")
+    schematic = [name.strip() for name in found[0].split(",")]
+    unknown = [name for name in schematic if name not in CELLS]
+    if unknown:
+        raise measure.MeasureError(f"signoff's note names unknown cells: {', '.join(unknown)}")
+    extracted = [name for name in CELLS if name not in schematic]
+    parts = []
+    if extracted:
+        parts.append(f"{', '.join(extracted)} extracted")
+    parts.append(f"{', '.join(name for name in CELLS if name in schematic)} schematic")
+    return "; ".join(parts)
+
+
+def main(table_path, note_path, png_path):
+    with open(note_path) as handle:
+        source = netlist_source(handle.read())
     table = measure.read_table(table_path, ["vin", "res_final", "high", "low", "vdd"])
     code = measure.decisions(table["high"], table["low"], table["vdd"][0])
     conversions = range(len(table["vin"]))
@@ -40,11 +62,11 @@ def main(table_path, png_path):
     sequence.legend(fontsize=8)
     sequence.grid(alpha=0.3)
 
-    figure.suptitle("Stage at tt, schematic transistors (make sim)", fontsize=10)
+    figure.suptitle(f"Stage at tt: {source} (make sim)", fontsize=10)
     figure.tight_layout()
     figure.savefig(png_path)
     print(f"wrote {png_path}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    measure.command(lambda: main(sys.argv[1], sys.argv[2], sys.argv[3]), "plot")
