@@ -30,9 +30,11 @@ SEEDS = (1, 2, 3)
 # bench's wall time when the machine is otherwise idle (the planted faults).
 MODEL_JOBS = 4
 
-# Every fourth level of the stage bench's 52-level ramp and its last: the gain fitted to
-# these 14 conversions is within 0.02% of the whole ramp's at tt (doc/benches.rst)
+# Every fourth level of the stage bench's 52-level ramp and its last. The model converts
+# them 64 times over, so that its noise moves its fitted gain by little more than the
+# transistors' shorter ramp does (doc/benches.rst).
 RAMP_LEVELS = tuple(round(-0.49 + 0.98 * index / 51, 9) for index in list(range(0, 52, 4)) + [51])
+RAMP_REPEATS = 64
 
 # D = +-1 levels for the DAC step, and the fine ramps through both thresholds
 DAC_LEVELS = (0.2, 0.3, 0.4, -0.2, -0.3, -0.4)
@@ -338,8 +340,9 @@ def main():
     stage = measure.read_table(os.path.join(runs["ramp"], "points.txt"), ["vin", "res", "high", "low", "vdd"])
     stage_code = measure.decisions(stage["high"], stage["low"], stage["vdd"][0])
     gain_stage = measure.stage_gain(stage["vin"], stage_code, stage["res"])
-    ramp_code, ramp_res = run_model(params, stage["vin"], os.path.join(models, "ramp"))
-    gain_model = measure.stage_gain(stage["vin"], ramp_code, ramp_res)
+    ramp_inputs = np.tile(stage["vin"], RAMP_REPEATS)
+    ramp_code, ramp_res = run_model(params, ramp_inputs, os.path.join(models, "ramp"))
+    gain_model = measure.stage_gain(ramp_inputs, ramp_code, ramp_res)
 
     # output spread of one repeated DC input against sigma_n x G
     print("model: noise spread at zero input", file=sys.stderr)
