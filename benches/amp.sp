@@ -8,14 +8,17 @@
 
 vvdd vdd 0 {vdd}
 
-* Feed IBIAS with the bias DAC's output at each corner's stored code (35, 55, 21), taken
-* from a DC operating point of the bias_dac schematic into the extracted amplifier's
-* replica at that corner, because this configuration holds the amplifier alone.
-.param ibias_dc={corner_id == 0 ? 15.43u : (corner_id == 1 ? 16.68u : 15.22u)}
+* Feed IBIAS and VC with the bias DAC's two outputs at each corner's stored code (35, 55,
+* 21), taken from a DC operating point of the bias_dac schematic into the extracted
+* amplifier's replica and gate line stack at that corner, because this configuration holds
+* the amplifier alone.
+.param ibias_dc={corner_id == 0 ? 15.43u : (corner_id == 1 ? 16.66u : 15.22u)}
+.param ivc_dc={corner_id == 0 ? 7.72u : (corner_id == 1 ? 8.34u : 7.60u)}
 iibias vdd ibias {ibias_dc}
+iivc vdd vc {ivc_dc}
 
 xphases ph1 ph1e phr ph2 pha phn phne 0 phases
-xamp topp topn resp resn vb ibias phr pha vdd 0 cdl_amp
+xamp topp topn resp resn vb ibias vc phr pha vdd 0 cdl_amp
 xload resp resn phn phne vdd 0 next_stage
 
 * Sample on capacitors as in the sampler, 10 units of 9.8 x 9.8 um a side

@@ -20,8 +20,8 @@ rhigh dec_src high 100
 rlow dec_src low 100
 
 xsampler vinp vinn topp topn vb vrefp vrefn high low ph1 ph1e ph2 vdd 0 sampler
-xamp topp topn resp resn vb ibias phr pha vdd 0 cdl_amp
-xbias iref code0 code1 code2 code3 code4 code5 ibias vdd 0 bias_dac
+xamp topp topn resp resn vb ibias vc phr pha vdd 0 cdl_amp
+xbias iref code0 code1 code2 code3 code4 code5 ibias vc vdd 0 bias_dac
 
 * operating point holds
 ltopp topp vb 1e12

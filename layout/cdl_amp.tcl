@@ -55,8 +55,8 @@ set row2_base -27.5
 set rows {
     1 sd -1.5 -1 {{VSS_SHIELD} {XP} {SP} {SN} {XN} {VSS} {OUTP OUTN} {VDD} {SP_OUT SN_OUT}}
     1 gate 9.0 1 {{VSS_SHIELD} {INP} {INN} {VSS} {PHAB} {} {PHRD} {} {PHRB} {OUTP OUTN}}
-    2 gate -11.5 -1 {{PHR VB} {} {PHRB IBIAS} {} {PHA VDD} {} {PHAN}}
-    2 sd -29.0 -1 {{VSS} {VDD} {PHRB SR} {} {PHRD VB} {} {PHAN} {} {PHAB} {IBIAS}}
+    2 gate -11.5 -1 {{PHR VB} {} {PHRB IBIAS} {} {PHA VDD} {} {PHAN VC_MID} {} {VC}}
+    2 sd -29.0 -1 {{VSS} {VDD} {PHRB SR VC_LOW} {IBIAS} {PHRD VB} {} {PHAN VC_MID} {} {PHAB} {VC}}
 }
 foreach {row bundle start step groups} $rows {
     set index 0
@@ -303,7 +303,7 @@ set cursor [expr {$cursor + 0.5}]
 set cursor [in_a_row $cursor {
     sky130_fd_pr__pfet_01v8 4 0.15 1 PHRB {PHRD VDD}
     sky130_fd_pr__pfet_01v8 8 0.15 1 PHR {PHRB VDD}
-    sky130_fd_pr__pfet_01v8 2 0.15 1 PHAN {PHAB IBIAS}
+    sky130_fd_pr__pfet_01v8 2 0.15 1 PHAN {PHAB VC}
     sky130_fd_pr__pfet_01v8 0.84 0.15 1 PHA {PHAN VDD}}]
 tap n [expr {$cursor + 0.2}] VDD 4.0
 set cursor [expr {$cursor + 0.9}]
@@ -322,7 +322,21 @@ foreach {type w l nf gnet nets gap} {
     set cursor [expr {$cursor + $width + $gap}]
 }
 tap p $cursor VSS
+set cursor [expr {$cursor + 1.0}]
+
+# Place the cascode gate line's half-scale stack beside the replica
+foreach {type w l nf gnet nets gap} {
+    sky130_fd_pr__nfet_01v8_lvt 1.59 0.15 1 VC {VC VC_MID} 1.0
+    sky130_fd_pr__nfet_01v8 2.64 0.5 6 VC_MID {VC_MID VC_LOW VC_MID VC_LOW VC_MID VC_LOW VC_MID} 1.0
+    sky130_fd_pr__nfet_01v8 1.59 0.15 1 VDD {VC_LOW VSS} 0.8} {
+    set width [mos_width $type $w $l $nf]
+    mos $type $w $l $nf [expr {$cursor + $width / 2.0}] $gnet $nets
+    set cursor [expr {$cursor + $width + $gap}]
+    if {$gnet eq "VC"} { set vc_mid_x [expr {$cursor - $gap / 2.0}] }
+}
+tap p $cursor VSS
 set right_end [expr {$cursor + 1.0}]
+link VC_MID $vc_mid_x [expr {$sd_y(2:VC_MID) - 0.3}] [expr {$gate_y(2:VC_MID) + 0.3}]
 
 # Link the phases up to the main row's gate tracks near the centre
 set top_link [expr {$gate_y(1:PHRB) + 0.3}]
@@ -467,7 +481,11 @@ foreach side {-1 1} half {P N} {
     link OUT$half $xl [expr {$sd_y(1:OUT$half) - 0.3}] [expr {$corridor + 0.2}]
 }
 
-# Decouple VB with five columns above the array and IBIAS with one
+# Decouple VB with five columns above the array, IBIAS with one and the cascode gate line
+# with two. Each net leaves its columns on its own bus and drops beside the right load cap.
+# Keep the gate line's column, bus and drop away from IBIAS, whose wiring beside them
+# coupled 28 fF of the line's droop into the replica's gate.
+set dec_nets {IBIAS VB VB VB VB VB VC VC}
 lassign $cells(mim_dec) dec_m3 dec_plate
 lassign $dec_plate dx1 dy1 dx2 dy2
 set dec_pitch_x 25.0
@@ -475,31 +493,34 @@ set dec_pitch_y 24.0
 set dec_base [expr {$array_top + 1.0 - [lindex $dec_m3 1]}]
 set dec_center [expr {($dx1 + $dx2) / 2.0}]
 set plate_top [expr {$dec_base + $dec_pitch_y + $dy2}]
-set vb_bus [expr {$dec_base + $dec_pitch_y + [lindex $dec_m3 3] + 2.5}]
-set ib_bus [expr {$vb_bus + 4.0}]
-set vb_x [expr {$out_offset + 10.0}]
-set ib_x [expr {$out_offset + 14.0}]
-for {set col 0} {$col < 6} {incr col} {
-    set x [expr {($col - 2.5) * $dec_pitch_x}]
+set dec_columns [llength $dec_nets]
+set bus_y(VB) [expr {$dec_base + $dec_pitch_y + [lindex $dec_m3 3] + 2.5}]
+set bus_y(IBIAS) [expr {$bus_y(VB) + 4.0}]
+set bus_y(VC) [expr {$bus_y(IBIAS) + 4.0}]
+set drop_x(VB) [expr {$out_offset + 10.0}]
+set drop_x(IBIAS) [expr {$out_offset + 14.0}]
+set drop_x(VC) [expr {$out_offset + 22.0}]
+for {set col 0} {$col < $dec_columns} {incr col} {
+    set net [lindex $dec_nets $col]
+    set x [expr {($col - ($dec_columns - 1) / 2.0) * $dec_pitch_x}]
     set xp [expr {$x + $dec_center}]
     place mim_dec $x $dec_base
     place mim_dec $x [expr {$dec_base + $dec_pitch_y}]
     rect m4 [expr {$xp - 1.0}] [expr {$dec_base + $dy2}] [expr {$xp + 1.0}] [expr {$dec_base + $dec_pitch_y + $dy1}]
 
     # Leave each column from its top edge, so no via sits on a top plate
-    if {$col < 5} { set bus $vb_bus } else { set bus $ib_bus }
-    rect m4 [expr {$xp - 1.0}] $plate_top [expr {$xp + 1.0}] [expr {$bus + 0.8}]
-    via4 $xp $bus
+    rect m4 [expr {$xp - 1.0}] $plate_top [expr {$xp + 1.0}] [expr {$bus_y($net) + 0.8}]
+    via4 $xp $bus_y($net)
+    if {![info exists bus_start($net)]} { set bus_start($net) $xp }
 }
-set x0 [expr {-2.5 * $dec_pitch_x + $dec_center}]
-rect m5 [expr {$x0 - 0.8}] [expr {$vb_bus - 0.8}] [expr {$vb_x + 0.8}] [expr {$vb_bus + 0.8}]
-rect m5 [expr {$xp - 0.8}] [expr {$ib_bus - 0.8}] [expr {$ib_x + 0.8}] [expr {$ib_bus + 0.8}]
-rect m5 [expr {$vb_x - 0.8}] [expr {$mim_bottom - 3.6}] [expr {$vb_x + 0.8}] [expr {$vb_bus + 0.8}]
-rect m5 [expr {$ib_x - 0.8}] [expr {$mim_bottom - 3.6}] [expr {$ib_x + 0.8}] [expr {$ib_bus + 0.8}]
-stack53 $vb_x [expr {$mim_bottom - 2.5}]
-stack53 $ib_x [expr {$mim_bottom - 2.5}]
-link VB $vb_x [expr {$sd_y(2:VB) - 0.3}] [expr {$mim_bottom - 4.5}]
-link IBIAS $ib_x [expr {$sd_y(2:IBIAS) - 0.3}] [expr {$mim_bottom - 4.5}]
+foreach net {VB IBIAS VC} {
+    set y $bus_y($net)
+    set x $drop_x($net)
+    rect m5 [expr {$bus_start($net) - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect m5 [expr {$x - 0.8}] [expr {$mim_bottom - 3.6}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    stack53 $x [expr {$mim_bottom - 2.5}]
+    link $net $x [expr {$sd_y(2:$net) - 0.3}] [expr {$mim_bottom - 4.5}]
+}
 
 # Join every bottom plate to VSS through one metal 3 sheet
 set dec_top [expr {$dec_base + $dec_pitch_y + [lindex $dec_m3 3]}]
@@ -528,7 +549,7 @@ proc pin {net row bundle {port 1}} {
     label $net c m2
     if {$port} { port make }
 }
-foreach {net row bundle} {INP 1 gate INN 1 gate OUTP 1 sd OUTN 1 sd VB 2 sd IBIAS 2 sd PHR 2 gate PHA 2 gate VDD 1 sd VSS 1 sd} {
+foreach {net row bundle} {INP 1 gate INN 1 gate OUTP 1 sd OUTN 1 sd VB 2 sd IBIAS 2 sd VC 2 sd PHR 2 gate PHA 2 gate VDD 1 sd VSS 1 sd} {
     pin $net $row $bundle
 }
 foreach {net row bundle} {SP 1 sd SN 1 sd XP 1 sd XN 1 sd} {

@@ -12,6 +12,6 @@ xcmphigh VINP VINN THP THN PH1 PH2 HIGH VDD VSS strongarm
 xcmplow VINN VINP THP THN PH1 PH2 LOW VDD VSS strongarm
 
 * residue amplifier and its bias
-xamp TOPP TOPN RESP RESN VB IBIAS PHR PHA VDD VSS cdl_amp
-xbias IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 IBIAS VDD VSS bias_dac
+xamp TOPP TOPN RESP RESN VB IBIAS VC PHR PHA VDD VSS cdl_amp
+xbias IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 IBIAS VC VDD VSS bias_dac
 .ends viodeg

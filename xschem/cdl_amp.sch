@@ -11,6 +11,7 @@ C {devices/opin.sym} -600 -620 0 0 {name=p3 lab=OUTP}
 C {devices/opin.sym} -600 -580 0 0 {name=p4 lab=OUTN}
 C {devices/opin.sym} -600 -540 0 0 {name=p5 lab=VB}
 C {devices/ipin.sym} -600 -500 0 0 {name=p6 lab=IBIAS}
+C {devices/ipin.sym} -600 -480 0 0 {name=p11 lab=VC}
 C {devices/ipin.sym} -600 -460 0 0 {name=p7 lab=PHR}
 C {devices/ipin.sym} -600 -420 0 0 {name=p8 lab=PHA}
 C {devices/iopin.sym} -600 -380 0 0 {name=p9 lab=VDD}
@@ -280,9 +281,9 @@ C {devices/lab_pin.sym} 2000 350 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 320 0 0 {name=CDN12 model=cap_mim_m3_1 W=17.97 L=17.97 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 290 0 0 {name=l103 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 2080 350 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {IBIAS runs through a diode-connected cascode into the replica input, so the} -560 540 0 0 0.25 0.25 {}
-T {cascode gates sit at IBIAS and every input drain sits near VB. DIBL then drops} -560 565 0 0 0.25 0.25 {}
-T {out of the replica ratio. The IBIAS pin sits near 1.3 V.} -560 590 0 0 0.25 0.25 {}
+T {IBIAS runs through a diode-connected cascode into the replica input, and the gate} -560 540 0 0 0.25 0.25 {}
+T {line's stack puts VC at the same level, so every input drain sits near VB. DIBL} -560 565 0 0 0.25 0.25 {}
+T {then drops out of the replica ratio. The IBIAS and VC pins sit near 1.3 V.} -560 590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MRC
 W=3.17
 L=0.15
@@ -347,7 +348,7 @@ T {VB decoupling 10 pF} 920 690 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 950 0 0 {name=CC model=cap_mim_m3_1 W=22.21 L=22.21 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 900 920 0 0 {name=l121 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 900 980 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {holds the cascode gate level} 920 940 0 0 0.25 0.25 {}
+T {IBIAS decoupling 2 pF} 920 940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 1300 0 0 {name=MB1P
 W=8.0
 L=0.15
@@ -474,7 +475,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 1330 0 1 {name=l147 sig_type=std_logic lab=PHAB}
-C {devices/lab_pin.sym} 1020 1270 0 1 {name=l148 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1020 1270 0 1 {name=l148 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} 980 1300 0 0 {name=l149 sig_type=std_logic lab=PHAN}
 C {devices/lab_pin.sym} 1020 1300 0 1 {name=l150 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MB4N
@@ -495,4 +496,68 @@ C {devices/lab_pin.sym} 1020 1370 0 1 {name=l151 sig_type=std_logic lab=PHAB}
 C {devices/lab_pin.sym} 1020 1430 0 1 {name=l152 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 1400 0 0 {name=l153 sig_type=std_logic lab=PHAN}
 C {devices/lab_pin.sym} 1020 1400 0 1 {name=l154 sig_type=std_logic lab=VSS}
-T {cascode gates swing to the IBIAS level} 1140 1330 0 0 0.25 0.25 {}
+T {cascode gates swing to the VC level} 1140 1330 0 0 0.25 0.25 {}
+T {The cascode gate line has its own half-scale replica stack, fed with IOUTC of the bias DAC} 1460 540 0 0 0.25 0.25 {}
+T {(half of IOUT at every code) and decoupled by CG. The line's charge at each PHA rise comes} 1460 565 0 0 0.25 0.25 {}
+T {from CG and this stack, never from IBIAS, so VB carries no switching charge.} 1460 590 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 700 0 0 {name=MGC
+W=1.59
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 670 0 1 {name=l155 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 1620 730 0 1 {name=l156 sig_type=std_logic lab=VC_MID}
+C {devices/lab_pin.sym} 1580 700 0 0 {name=l157 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 1620 700 0 1 {name=l158 sig_type=std_logic lab=VSS}
+T {half of the replica cascode} 1740 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MGI
+W=15.84
+L=0.5
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=l159 sig_type=std_logic lab=VC_MID}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l160 sig_type=std_logic lab=VC_LOW}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l161 sig_type=std_logic lab=VC_MID}
+C {devices/lab_pin.sym} 1620 900 0 1 {name=l162 sig_type=std_logic lab=VSS}
+T {6 fingers of 2.64 um, half of the replica input} 1740 880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MGS
+W=1.59
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 1070 0 1 {name=l163 sig_type=std_logic lab=VC_LOW}
+C {devices/lab_pin.sym} 1620 1130 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 1100 0 0 {name=l165 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 1100 0 1 {name=l166 sig_type=std_logic lab=VSS}
+T {half of the replica's reset copy} 1740 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 950 0 0 {name=CG model=cap_mim_m3_1 W=22.21 L=22.21 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 920 0 0 {name=l167 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 2100 980 0 0 {name=l168 sig_type=std_logic lab=VSS}
+T {cascode gate line decoupling 4 pF: 8 mV droop a conversion} 2120 940 0 0 0.25 0.25 {}

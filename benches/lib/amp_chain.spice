@@ -17,8 +17,8 @@ xladder vrefp vrefn thp thn 0 threshold_ladder
 xcmphigh vinp vinn thp thn ph1 ph2 cmp_high vdd 0 strongarm
 xcmplow vinn vinp thp thn ph1 ph2 cmp_low vdd 0 strongarm
 
-xamp topp topn resp resn vb ibias phr pha vdd 0 cdl_amp
-xbias iref code0 code1 code2 code3 code4 code5 ibias vdd 0 bias_dac
+xamp topp topn resp resn vb ibias vc phr pha vdd 0 cdl_amp
+xbias iref code0 code1 code2 code3 code4 code5 ibias vc vdd 0 bias_dac
 xload resp resn phn phne vdd 0 next_stage
 
 * input through 50 ohm per side from vinp_src and vinn_src
