@@ -19,9 +19,8 @@ xload resp resn phn phne vdd 0 next_stage
 * Input: four warm-up periods, then 64 conversions. A 52-point ramp, points 0.05 mV each
 * side of both thresholds, and alternating +-0.4 V; each level changes 30 ns into the
 * previous period with a 2 ns edge, through 50 ohm per side.
-* Start the ramp after four periods, because the cascode gate line draws its charge from
-* the IBIAS node at every conversion and VB reaches its periodic level only after about
-* three conversions from the reset operating point.
+* Start the ramp after four periods, because VB and the cascode gate line VC reach their
+* periodic levels from the reset operating point only after about three conversions.
 .func ramp(k) {-0.49 + 0.98*k/51}
 vinp vinp_src 0 PWL(
 + 0 {vcm+(ramp(0))/2}

@@ -285,13 +285,19 @@ alternates +-0.22 V after one conversion at zero, which gives about 1 Vpp-diff o
 ``settle_mv`` is the largest distance of the residue at 46.0 ns from its value at 46.9 ns,
 through the same measurement as the stage bench (``python/post_amp.py``).
 
-The configuration holds the amplifier alone, so IBIAS is fed by an ideal current source
-at the bias DAC's output for the stored code of each corner (35, 55 and 21). The DAC's
-output was taken from a DC operating point of the ``bias_dac`` schematic into the
-extracted amplifier's replica at each corner, with the corner headers that ``make trim``
-used: 15.43 uA at tt, 16.68 uA at ss_cold and 15.22 uA at ff_hot. Those currents were taken
-with the earlier bias DAC, whose unit gates switched; the steered DAC gives the same codes
-within 0.11% and they were not taken again.
+The configuration holds the amplifier alone, so IBIAS and VC are fed by ideal current
+sources at the bias DAC's two outputs for the stored code of each corner (35, 55 and 21).
+The currents were taken from a DC operating point of the ``bias_dac`` schematic into the
+extracted amplifier's replica and gate line stack at each corner, with the corner headers
+that ``make trim`` used.
+
+=======  ===========  ===========
+Corner   IBIAS (uA)   VC (uA)
+=======  ===========  ===========
+tt       15.43        7.72
+ss_cold  16.66        8.34
+ff_hot   15.22        7.60
+=======  ===========  ===========
 
 One ``amp`` run (450 ns) takes about 15 s of CPU time at tt, and ``signoff extract
 signoff/cdl_amp.toml cdl_amp`` about 4.5 s.

@@ -436,12 +436,12 @@ Layout
 ------
 
 The residue amplifier is drawn by ``layout/cdl_amp.tcl`` (``make layout``) with Magic's
-SKY130 device generators and measures 254.5 x 221.6 um. It passes the kit's KLayout DRC,
+SKY130 device generators and measures 262.5 x 225.6 um. It passes the kit's KLayout DRC,
 Magic's full rules and LVS in ``signoff/cdl_amp.toml``. The input pair is interdigitated
 with a dummy at each end, and the two degeneration arrays (12 MIM units of 17.97 um a
 side) are interleaved by column in common centroid inside a ring of dummy units. The two
-halves and their wiring are mirror images, and the phase buffers and the replica sit in a
-second row. The sampler, comparators, ladder and bias DAC are not drawn yet.
+halves and their wiring are mirror images, and the phase buffers, the replica and the cascode gate line's
+stack sit in a second row. The sampler, comparators, ladder and bias DAC are not drawn yet.
 
 .. image:: figures/cdl_amp_layout.png
    :alt: Layout of the residue amplifier

@@ -236,9 +236,11 @@ unless a row says extracted.
      - Project row hd2_layout at -70 dBc on the extracted amplifier without mismatch. The
        drawn amplifier first read -68 to -69 dBc: the input gate tracks and the load MIM
        contacts were not mirrored (1.1 fF and 0.75 fF between the halves). After the fix
-       it reads -73.5 to -75.2 dBc (CI run). The rest comes from the cascode gate line's charge,
-       which is drawn from the IBIAS node at every conversion (an ideal copy of IBIAS
-       feeding it gave -88.5 dBc), and is left as it is.
+       it reads -73.5 to -75.2 dBc (CI run). The rest came from the cascode gate line's charge,
+       which was drawn from the IBIAS node at every conversion (an ideal copy of IBIAS
+       feeding it gave -88.5 dBc). The line now has a source of its own, and HD2 reads
+       -83.0 to -91.6 dBc at the earlier stored codes (Design failures, Cascode gate charge
+       drawn from IBIAS).
      - project row hd2_layout; fault ``tests/faults/detoured_output.patch`` (14 fF on
        OUTP), caught by hd2_layout
    * - R3

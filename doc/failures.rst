@@ -157,7 +157,7 @@ Extracted gain below the window
    which gives 1.776, 1.878 and 1.974 (1.5% and 1.3% from the limits). The input-referred
    noise at ff_hot stays at 192 uVrms.
 
-Second harmonic of the extracted amplifier (partly open)
+Second harmonic of the extracted amplifier
    HD2 at the stored code was -68 to -69 dBc at every corner on the extracted amplifier,
    against -86 to -88 dBc on the schematic. A copy of the tt hd run with the amplifier
    connected mirrored (inputs and outputs swapped between the halves) moved the signed
@@ -195,9 +195,63 @@ Second harmonic of the extracted amplifier (partly open)
    -74.0 dBc. In a copy of the tt run on the fixed extraction, XMB4P was fed from an
    ideal unity-gain copy of IBIAS, so that PHAB's charge no longer came from the IBIAS
    node, and HD2 fell from -72.3 to -88.5 dBc (HD3 -64.4 dBc, gain 1.892) with all of
-   PHAB's wiring in place. The remaining HD2 therefore comes from the charge that PHAB
-   draws from the bias branch at every conversion. A PHAB supply that does not load
-   IBIAS, or less wiring on PHAB, is still to be designed.
+   PHAB's wiring in place. The remaining HD2 therefore came from the charge that PHAB
+   draws from the bias branch at every conversion (see Cascode gate charge drawn from
+   IBIAS).
+
+Cascode gate charge drawn from IBIAS
+   The inverter that drives PHAB ran from the IBIAS node, the replica cascode's gate and
+   drain. At every PHA rise it drew about 30 fC from that node, and the replica passed the
+   step on to VB, which ties the top plates. HD2 was -72.6 to -74.9 dBc, and VB's running
+   level lay below its level with the clock stopped, so after a start or a pause of the
+   clock the first conversions were sampled while VB sagged back. On the stage ramp at tt
+   VB at the PH1E fall stood 2.58 mV above its running level in the first conversion after
+   the reset operating point, then 1.17, 0.51 and 0.21 mV. The VB and VC figures of the
+   stage ramp come from copies of the tt run of ``signoff sim signoff/viodeg.toml stage
+   --corner tt`` with VB and VC saved, on both versions.
+
+   The inverter now runs from its own pin VC. The bias DAC's second output IOUTC, half of
+   IOUT at every code, feeds a half-scale copy of the replica stack (MGC, MGI and MGS)
+   with 4 pF of its own (CG). The line's charge comes from CG and that stack, and VB
+   carries none of it. VC droops by 7.3 mV at each PHA rise, the same within 0.1 mV in
+   every conversion of the ramp, and is back at the same level before the next PHA rise.
+   MGC, at half the width of the replica cascode, needs 11 mV more gate voltage (the
+   narrow low-threshold device), so with the clock stopped VC sits 6 to 15 mV above IBIAS
+   at every corner and at codes 0, 32 and 63 (DC operating points of the bias_dac
+   schematic into the extracted amplifier), and the line's own charge brings it to 3.7 mV
+   above IBIAS while the stage runs at tt. The input drains therefore still sit near VB.
+   10 mV on VC moves the gain by about 0.05% (a copy of the tt run of the amplifier bench
+   with 20% more current into VC, which raised it by 19.6 mV). The first drawing ran VC's
+   tracks, bus and drop beside those of IBIAS and coupled 28 fF between them. VC now has
+   track rows of its own and its columns and drop lie away from IBIAS's, which leaves 10
+   fF, about 0.04 mV on IBIAS for each droop.
+
+   The table compares the extracted amplifier before and after the change at the stored
+   codes of the earlier trim. HD2 and VB come from ``signoff sim signoff/viodeg.toml hd
+   --corner C --samples 0`` on both versions, with VB read at mid-PH2 over the bench's 32
+   conversions, which start one period after the reset operating point, so the spread
+   before is mostly VB's sag after the start. The gain at code 32 and 27 C comes from the
+   CI run of commit 45625e6 before and from ``signoff sim signoff/viodeg.toml gain
+   --corner C --samples 0`` after.
+
+   =========  ==========  ==========  =============  =============  ==========  ==========
+   Corner     HD2 before  HD2 after   VB spread      VB spread      gain, 32    gain, 32
+              (dBc)       (dBc)       before (mV)    after (mV)     before      after
+   =========  ==========  ==========  =============  =============  ==========  ==========
+   tt         -73.9       -91.6       1.01           0.11           1.869       1.913
+   ss_cold    -72.6       -83.0       1.07           0.19           1.7658      1.814
+   ff_hot     -74.9       -83.6       0.93           0.11           1.966       2.002
+   =========  ==========  ==========  =============  =============  ==========  ==========
+
+   On the stage ramp at tt VB at the PH1E fall now stands 0.19, 0.13, 0.09 and 0.07 mV
+   below its running level in the first four conversions, and its level with the clock
+   stopped lies 0.19 mV below the running one. VB's running level no longer sags, so it
+   sits about 2.5 mV higher, the gain at code 32 rose by 2.3 to 2.7% (to 2.002 at ff_hot,
+   above the 2.0 limit), and the HD3 nulls moved down by about four codes. At the stored
+   codes HD3 reads -58.3, -57.2 and -59.8 dBc, and the stage ramp at tt reads 0.68 LSB
+   (``signoff sim signoff/viodeg.toml stage --corner tt``), a third-order bow from the
+   code's distance to the null. The gain has not been re-centred and the codes have not
+   been searched again after this change.
 
 Comparators, ladder and bias DAC
 --------------------------------
@@ -294,11 +348,12 @@ First conversions after the start
    On the extracted amplifier the stage ramp read 2.05 LSB at tt and 2.40 LSB at ss_cold,
    all of it in the first two conversions after the one warm-up period (2.05, 0.65, then
    0.04 LSB at tt), with every later conversion within 0.42 LSB. The cascode gate line
-   charges from the IBIAS node at every PHA rise, so VB sags from its operating-point
-   value to a periodic level over about three conversions, and the first conversions are
+   charged from the IBIAS node at every PHA rise, so VB sagged from its operating-point
+   value to a periodic level over about three conversions, and the first conversions were
    sampled on the way. The drawn line's wiring made the sag larger than on the schematic.
-   The ramp now starts after four warm-up periods (0.41 LSB at tt), and a supply for the
-   cascode gates that does not load IBIAS is an open item.
+   The ramp now starts after four warm-up periods (0.41 LSB at tt). The line now has a
+   source of its own (see Cascode gate charge drawn from IBIAS), and VB starts within
+   0.2 mV of its running level.
 
 Search time
    The first code search on the extracted amplifier with the comparators on the chain

@@ -81,7 +81,7 @@ stage's rows 4,139 s and its faults 492 s), against about 124 minutes for commit
 at `reltol=1e-4`, and it is still well past the 30 minutes that CI aims at. The open items in
 `signoff/pending` are the project's own and gate no row: the second stage's bias, the
 crossed corners on the extracted amplifier, the 1% gain margin at ss_cold (0.90%), the
-cascode gate line's charge drawn from IBIAS, the near-Nyquist stretch goal, the model's
+near-Nyquist stretch goal, the model's
 HD3 with a cubic fitted at 0.2 V, and the temperature law of IREF.
 
 The stored bias codes are 35 at tt, 55 at ss_cold and 21 at ff_hot (`make trim` of
@@ -149,14 +149,14 @@ part at its operating conditions, and both misses at the stored code are open it
 ## Layout
 
 The residue amplifier is drawn by `layout/cdl_amp.tcl` (`make layout`) with Magic's SKY130
-device generators. It measures 254.5 x 221.6 um (56,381 um2) and passes the kit's KLayout
+device generators. It measures 262.5 x 225.6 um (59,203 um2) and passes the kit's KLayout
 DRC, Magic's full rules and LVS in `signoff run signoff/cdl_amp.toml`. The input pair is
 interdigitated in two-finger units with a dummy at each end, and the two degeneration
 arrays (12 units of 17.97 um a side) are interleaved by column in common centroid inside a
 ring of dummy MIM units. The matched devices and their wiring are mirror images about the
 pair's centre, the two input lines run side by side between two grounded tracks, and the left load
-MIM is flipped so that both outputs pass the same plate contacts. The phase buffers and
-the replica sit in a second row below. The load MIM side, 7.55 um, is set at the top of
+MIM is flipped so that both outputs pass the same plate contacts. The phase buffers, the
+replica and the cascode gate line's stack sit in a second row below. The load MIM side, 7.55 um, is set at the top of
 the script; it was lowered from 8.51 um after extraction to re-centre the gain.
 
 ![Layout of the residue amplifier](doc/figures/cdl_amp_layout.png)
