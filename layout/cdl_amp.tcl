@@ -1,7 +1,7 @@
 # Residue amplifier layout
 
 # C_L MIM side in um, the knob that re-centres the extracted gain
-set cl_side 7.55
+set cl_side 8.3
 
 set grid 0.005
 set unit_deg 17.97

@@ -35,10 +35,10 @@ C {devices/lab_pin.sym} -180 -530 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -220 -500 0 0 {name=l3 sig_type=std_logic lab=PHRB}
 C {devices/lab_pin.sym} -180 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {output reset: recharges the next-stage load in 1.1 ns} -60 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -420 0 0 {name=CLP model=cap_mim_m3_1 W=7.55 L=7.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -420 0 0 {name=CLP model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -450 0 0 {name=l5 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 200 -390 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {C_L 0.12 pF} 220 -430 0 0 0.25 0.25 {}
+T {C_L 0.14 pF} 220 -430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -420 0 0 {name=MLP
 W=10
 L=2
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 1220 -470 0 1 {name=l53 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1220 -530 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=l55 sig_type=std_logic lab=PHRB}
 C {devices/lab_pin.sym} 1220 -500 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=CLN model=cap_mim_m3_1 W=7.55 L=7.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=CLN model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -450 0 0 {name=l57 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1600 -390 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -420 0 0 {name=MLN
