@@ -106,6 +106,36 @@ Short dummy charge at large inputs
    about 0.3%. Drivers scaled up with the short made the input step lead the DAC step
    by enough for 1.6 to 2.1 mV of offset in the outer segments, so the drivers were kept.
 
+DAC step against VDD (open)
+   A 10 mV step of VDD between conversions moved the D = +1 and -1 residues away from
+   zero by up to 0.52 and 0.57 LSB, input-referred, at ss_cold, 0.16 and 0.15 LSB at tt
+   and 0.12 and 0.08 LSB at ff_hot, while the D = 0 residue at zero input moved by under
+   0.001 LSB (``signoff sim signoff/viodeg.toml supply_step`` at each corner, extracted
+   amplifier, the other blocks schematic). A D = 0 conversion at 0.1 V, whose residue equals that
+   of the D = +1 conversion at 0.35 V, moved by 0.23 LSB at ss_cold and 0.11 LSB at tt,
+   so part of the change is a gain change that needs no flip.
+
+   Edited copies of the ss_cold run, 16 conversions at one input with chosen devices fed
+   from a separate constant supply, located both parts. At 0.35 V the change was 0.44 LSB. With the flip gating
+   (the PH2 delay, the decision gates, the hold and flip drivers) on the constant supply
+   it rose to 0.75 LSB, with the short's gating on it it fell to -0.01 LSB, and with both
+   on it it read 0.28 LSB, close to the D = 0 change. The part that only the flipped
+   conversions see therefore comes from the timing of the DAC step against the input
+   step of the bottom-plate short, and both chains move it, in opposite directions. The
+   flip chain and the short chain differ in gate types, and the NMOS flip switch has
+   VDD - VREFN of gate drive while the PMOS flip switch has a fixed 1.4 V. At tt the NMOS
+   flip moved 2.7 ps earlier for 10 mV more VDD, the short's driver 1.7 ps and the PMOS
+   flip 0.3 ps. A PMOS short four times as wide changed nothing (0.46 LSB).
+
+   The gain part lies in the bias DAC. With only the bias DAC and IREF on the constant
+   supply the D = 0 change at 0.1 V fell from 0.23 to 0.07 LSB at ss_cold, while the
+   amplifier on it changed nothing (0.23 LSB) and the whole sampler on it left 0.18 LSB.
+   The bias DAC's DC output moves by only 0.03% for 10 mV, so the dependence is dynamic.
+
+   Neither part is mended yet. The flip and the short need one timing whose VDD
+   dependence is the same for both steps, and the bias DAC needs to hold its output
+   through a supply step.
+
 Amplifier layout
 ----------------
 
