@@ -111,30 +111,43 @@ DAC step against VDD (open)
    zero by up to 0.52 and 0.57 LSB, input-referred, at ss_cold, 0.16 and 0.15 LSB at tt
    and 0.12 and 0.08 LSB at ff_hot, while the D = 0 residue at zero input moved by under
    0.001 LSB (``signoff sim signoff/viodeg.toml supply_step`` at each corner, extracted
-   amplifier, the other blocks schematic). A D = 0 conversion at 0.1 V, whose residue equals that
-   of the D = +1 conversion at 0.35 V, moved by 0.23 LSB at ss_cold and 0.11 LSB at tt,
-   so part of the change is a gain change that needs no flip.
+   amplifier, the other blocks schematic). A D = 0 conversion at 0.1 V, whose residue
+   equals that of the D = +1 conversion at 0.35 V, moved by 0.23 LSB at ss_cold and 0.12
+   LSB at tt, so part of the change is a gain change that needs no flip.
 
-   Edited copies of the ss_cold run, 16 conversions at one input with chosen devices fed
-   from a separate constant supply, located both parts. At 0.35 V the change was 0.44 LSB. With the flip gating
-   (the PH2 delay, the decision gates, the hold and flip drivers) on the constant supply
-   it rose to 0.75 LSB, with the short's gating on it it fell to -0.01 LSB, and with both
-   on it it read 0.28 LSB, close to the D = 0 change. The part that only the flipped
-   conversions see therefore comes from the timing of the DAC step against the input
-   step of the bottom-plate short, and both chains move it, in opposite directions. The
-   flip chain and the short chain differ in gate types, and the NMOS flip switch has
-   VDD - VREFN of gate drive while the PMOS flip switch has a fixed 1.4 V. At tt the NMOS
-   flip moved 2.7 ps earlier for 10 mV more VDD, the short's driver 1.7 ps and the PMOS
-   flip 0.3 ps. A PMOS short four times as wide changed nothing (0.46 LSB).
+   Edited copies of the supply_step run, 16 conversions at one input with chosen devices
+   fed from a separate constant supply, located both parts. At ss_cold and 0.35 V the
+   change was 0.44 LSB. With the flip gating (the PH2 delay, the decision gates, the
+   hold and flip drivers) on the constant supply it rose to 0.75 LSB, with the short's
+   gating on it it fell to -0.01 LSB, and with both on it it read 0.28 LSB, close to the
+   D = 0 change. The part that only the flipped conversions see therefore comes from the
+   timing of the DAC step against the input step of the bottom-plate short, and both
+   chains move it, in opposite directions.
 
-   The gain part lies in the bias DAC. With only the bias DAC and IREF on the constant
-   supply the D = 0 change at 0.1 V fell from 0.23 to 0.07 LSB at ss_cold, while the
-   amplifier on it changed nothing (0.23 LSB) and the whole sampler on it left 0.18 LSB.
-   The bias DAC's DC output moves by only 0.03% for 10 mV, so the dependence is dynamic.
+   The residue is very sensitive to that timing, because a step that one bottom plate
+   takes before the other plate's opposite step is a glitch on the amplifier's gate, and
+   the integrator keeps the charge that the glitch delivers. 15 fF more on the short's
+   first delay node made the short 6.6 ps later and moved the D = +1 residue at ss_cold
+   by 8 LSB, about 0.8 LSB for each picosecond of the short against the flips. For 10 mV
+   more VDD the short closed 3.0 ps earlier, the NMOS flip 6.7 ps and the PMOS flip 1.8
+   ps, so the row's 0.1 LSB asks for the two chains to track within about 0.1 ps. The
+   NMOS flip switch has VDD - VREFN of gate drive, the short's NMOS VDD less the 0.9 V
+   common mode, and the PMOS flip switch a fixed 1.4 V, so the switches move apart even
+   where their drivers do not. A PMOS short four times as wide changed nothing (0.46
+   LSB). Flipping the DAC during the reset, with the reset released 1.7 ns later and the
+   short 0.8 ns later, did not work. The residue fell from 192 to 66 mV and the change
+   rose to 3.3 LSB.
 
-   Neither part is mended yet. The flip and the short need one timing whose VDD
-   dependence is the same for both steps, and the bias DAC needs to hold its output
-   through a supply step.
+   The gain part lies in the bias DAC. With the bias DAC and IREF on the constant supply
+   the D = 0 change at 0.1 V fell from 0.23 to 0.07 LSB at ss_cold and from 0.12 to 0.04
+   LSB at tt, while the amplifier on it changed nothing (0.23 LSB) and the whole sampler
+   on it left 0.18 LSB. The bias DAC's DC output moves by only 0.03% for 10 mV, so the
+   dependence is dynamic.
+
+   Neither part is mended yet. The flip and the short need a timing and switch drive
+   that do not depend on VDD (a quiet supply for their gating and drivers did it in the
+   copies), and the bias DAC needs to hold its output through a supply step. The gain
+   part alone is above 0.1 LSB at tt and ss_cold, so the row supply_step needs both.
 
 Amplifier layout
 ----------------
