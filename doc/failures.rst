@@ -144,13 +144,13 @@ DAC step against VDD (open)
    on it left 0.18 LSB. The bias DAC's DC output moves by only 0.03% for 10 mV, so the
    dependence is dynamic.
 
-   Holding the amplifier's cascode off until both steps had settled did remove the
-   flip's part. With PHA rising at 25.5 ns instead of staying high through the reset,
-   and falling at 41.6 ns, the D = +1 conversion at 0.35 V and the D = 0 conversion at
-   0.1 V gave the same residue within 0.9 mV and changed by 0.23 and 0.18 LSB, so only
-   0.05 LSB was left to the flip. The gain rose to 2.39, outside its window, so that
-   timing needs the amplifier's load or degeneration changed and the codes searched
-   again.
+   Holding the amplifier's cascode off until both steps had settled removed the flip's
+   part in the ss_cold copies. With PHA rising at 25.5 ns instead of staying high
+   through the reset, and falling at 41.6 ns, the D = +1 conversion at 0.35 V and the
+   D = 0 conversion at 0.1 V gave the same residue within 0.9 mV and changed by 0.23 and
+   0.18 LSB, so only 0.05 LSB was left to the flip. The gain rose to 2.39, outside its
+   window, so that timing needs the amplifier's load or degeneration changed and the
+   codes searched again.
 
    Neither part is mended yet. Inside the sampler, the flip and the short would need a
    timing and switch drive that do not depend on VDD (a constant supply for their gating
