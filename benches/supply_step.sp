@@ -51,6 +51,10 @@ vvdd vdd 0 PWL(
 + 2150n {vdd_low} 2160n {vdd_high} 2350n {vdd_high} 2360n {vdd_low}
 + )
 
+* Run this deck at reltol=1e-4, because at the chain benches' 3e-4 the flipped
+* conversions scatter by about 0.1 LSB from one to the next, as much as the row allows.
+.option reltol=1e-4
+
 .control
 save v(vinp) v(vinn) v(resp) v(resn) v(high) v(low) v(vdd)
 tran 0.1n 2550n 0 0.2n
