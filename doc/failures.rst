@@ -107,22 +107,22 @@ Short dummy charge at large inputs
    by enough for 1.6 to 2.1 mV of offset in the outer segments, so the drivers were kept.
 
 DAC step against VDD (open)
-   A 10 mV step of VDD between conversions moved the D = +1 and -1 residues away from
-   zero by up to 0.52 and 0.57 LSB, input-referred, at ss_cold, 0.16 and 0.15 LSB at tt
-   and 0.12 and 0.08 LSB at ff_hot, while the D = 0 residue at zero input moved by under
+   A 10 mV step of VDD between conversions moved the D = -1 and +1 residues away from
+   zero by up to 0.49 and 0.50 LSB, input-referred, at ss_cold, 0.18 and 0.17 LSB at tt
+   and 0.14 and 0.14 LSB at ff_hot, while the D = 0 residue at zero input moved by under
    0.001 LSB (``signoff sim signoff/viodeg.toml supply_step`` at each corner, extracted
    amplifier, the other blocks schematic). A D = 0 conversion at 0.1 V, whose residue
    equals that of the D = +1 conversion at 0.35 V, moved by 0.23 LSB at ss_cold and 0.12
    LSB at tt, so part of the change is a gain change that needs no flip.
 
-   Edited copies of the supply_step run, 16 conversions at one input with chosen devices
-   fed from a separate constant supply, located both parts. At ss_cold and 0.35 V the
-   change was 0.44 LSB. With the flip gating (the PH2 delay, the decision gates, the
-   hold and flip drivers) on the constant supply it rose to 0.75 LSB, with the short's
-   gating on it it fell to -0.01 LSB, and with both on it it read 0.28 LSB, close to the
-   D = 0 change. The part that only the flipped conversions see therefore comes from the
-   timing of the DAC step against the input step of the bottom-plate short, and both
-   chains move it, in opposite directions.
+   Edited copies of the supply_step run at reltol 3e-4, 16 conversions at one input with
+   chosen devices fed from a separate constant supply, located both parts. At ss_cold
+   and 0.35 V the change was 0.44 LSB. With the flip gating (the PH2 delay, the decision
+   gates, the hold and flip drivers) on the constant supply it rose to 0.75 LSB, with
+   the short's gating on it it fell to -0.01 LSB, and with both on it it read 0.28 LSB,
+   close to the D = 0 change. The part that only the flipped conversions see therefore
+   comes from the timing of the DAC step against the input step of the bottom-plate
+   short, and both chains move it, in opposite directions.
 
    The residue is very sensitive to that timing, because a step that one bottom plate
    takes before the other plate's opposite step is a glitch on the amplifier's gate, and
