@@ -61,9 +61,10 @@ xload resp resn phn phne vdd 0 next_stage
 .control
 save v(vinp) v(vinn) v(resp) v(resn) v(high) v(low) v(vdd)
 
-* Allow steps of up to 10 ns, so that the paused clock passes in few points. The clock
-* edges are breakpoints, so the conversions still take short steps.
-tran 1n $&stop_time 0 10n
+* Limit the step to 1 ns, five times the chain benches' limit, so that the paused clock
+* passes in fewer points. A 10 ns limit read the first conversion after a 10 us pause
+* 1.1 LSB wrong at tt, and 0.5 ns read it within 0.01 LSB of 1 ns.
+tran 1n $&stop_time 0 1n
 let vdiff_in = v(vinp) - v(vinn)
 let vdiff_res = v(resp) - v(resn)
 let supply = v(vdd)[0]
