@@ -10,6 +10,10 @@ LSB_V = 1.0 / 1024
 DAC_STEP_V = 0.25
 RESIDUE_CLIP_V = 0.5
 
+# The chain's fifth harmonic is near -73 dBc and its seventh and ninth together near -85 dBc,
+# so no order up to the eleventh may fold onto the bins that are read.
+ALIAS_ORDER = 11
+
 
 class MeasureError(Exception):
     pass
@@ -69,6 +73,10 @@ def harmonics(samples, cycles):
     bins = [bin_of(order) for order in (1, 2, 3)]
     if len(set(bins)) != 3 or 0 in bins:
         raise MeasureError(f"harmonics of {cycles} cycles in {count} samples fall on one bin")
+    folded = [order for order in range(4, ALIAS_ORDER + 1) if bin_of(order) in bins]
+    if folded:
+        raise MeasureError(f"harmonic {folded[0]} of {cycles} cycles in {count} samples folds onto the "
+                           f"bin of harmonic {bins.index(bin_of(folded[0])) + 1}")
     fundamental, second, third = line(1), line(2), line(3)
     if abs(fundamental) == 0:
         raise MeasureError("the fundamental is zero")

@@ -121,6 +121,45 @@ def test_harmonics_aliased_rejects_colliding_bins():
         measure.harmonics(tone(16, 0.5), 16)
 
 
+# short records, where higher harmonics may fold onto the bins that are read
+
+def test_harmonics_short_record_known_polynomial():
+    a1, a2, a3, amplitude = 1.9, 0.01, -2e-3, 0.26
+    x = amplitude * np.cos(2 * np.pi * np.arange(16) / 16 + 0.4)
+    first, hd2, hd3, ratio = expected_harmonics(a1, a2, a3, amplitude)
+    # a fifth-order term adds to the fundamental and the third, and alone fills bin 5
+    fifth = 1e-4 * np.cos(5 * (2 * np.pi * np.arange(16) / 16 + 0.4))
+    got = measure.harmonics(a1 * x + a2 * x ** 2 + a3 * x ** 3 + fifth, 1)
+    assert got[0] == pytest.approx(first, rel=1e-9)
+    assert got[1] == pytest.approx(hd2, abs=1e-6)
+    assert got[2] == pytest.approx(hd3, abs=1e-6)
+    assert got[3] == pytest.approx(ratio, rel=1e-6)
+
+
+@pytest.mark.parametrize("count,cycles", [(8, 1), (8, 3), (10, 3), (12, 1), (12, 5), (14, 3)])
+def test_harmonics_reject_records_that_fold_low_orders(count, cycles):
+    with pytest.raises(measure.MeasureError, match="folds onto"):
+        measure.harmonics(tone(cycles, 0.5, count), cycles)
+
+
+@pytest.mark.parametrize("count,cycles", [(16, 1), (16, 3), (32, 3), (32, 15)])
+def test_harmonics_accept_records_that_fold_none(count, cycles):
+    assert measure.harmonics(tone(cycles, 0.5, count), cycles)[0] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_post_hd_short_record(tmp_path):
+    x = 0.2674 * np.sin(2 * np.pi * np.arange(16) / 16)
+    y = 1.87 * x + 0.004 * x ** 2 - 0.02 * x ** 3
+    write_table(str(tmp_path / "hd.txt"), ["vin", "res", "gate_cm", "cycles"],
+                zip(x, y, np.zeros(16), np.full(16, 1.0)))
+    figures = post_hd.hd_figures(str(tmp_path))
+    first, hd2, hd3, _ = expected_harmonics(1.87, 0.004, -0.02, 0.2674)
+    assert figures["hd3_dbc"] == pytest.approx(hd3, abs=1e-4)
+    assert figures["hd2_dbc"] == pytest.approx(hd2, abs=1e-4)
+    assert figures["a3"] < 0
+    assert figures["gain"] == pytest.approx(first / 0.2674, rel=1e-6)
+
+
 # gain, decisions, reconstruction, settling
 
 def test_gain_fit_known_slope_and_sign():
