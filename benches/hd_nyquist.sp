@@ -7,5 +7,6 @@
 * 15 cycles in 32 conversions is 9.375 MHz. HD2 then aliases to bin 2 and HD3 to bin 13,
 * and no harmonic below the 29th lands on either.
 .param cycles=15
+.param samples=32
 .include $ROOT/benches/lib/hd_body.spice
 .end
