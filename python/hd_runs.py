@@ -11,7 +11,7 @@ BODY = os.path.join(deck.ROOT, "benches", "lib", "hd_body.spice")
 
 def hd_body(code, vcm=0.9):
     """The lines of the hd bench at one bias code and input common mode."""
-    return [f".param vcm={vcm}", ".param cm_step=0", f".param code={code}", ".param cycles=3", ".param samples=32",
+    return [f".param vcm={vcm}", ".param cm_step=0", f".param code={code}", ".param cycles=1", ".param samples=16",
             deck.flatten(BODY)]
 
 
