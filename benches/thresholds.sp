@@ -39,8 +39,8 @@ rinn vinn_src vinn 50
 * comparator's threshold by some tenths of a millivolt, which can mislead the
 * bisection. search=0 runs each whole window as one staircase in place of the bisection.
 .param threshold=125m
-.param span=40m
-.param step=0.5m
+.param span=31m
+.param step=1m
 .param run_in=1
 .param warm=2
 .param search=1
