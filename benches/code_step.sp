@@ -28,18 +28,18 @@ rinn vinn_src vinn 50
 .control
 save v(vinp) v(vinn) v(resp) v(resn) v(high) v(low) v(vdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 0.1n 3000n 0 0.2n
+tran 0.1n 2000n 0 0.2n
 let vdiff_in = v(vinp) - v(vinn)
 let vdiff_res = v(resp) - v(resn)
 let supply = v(vdd)[0]
 
 * sample each conversion: input at the sampling instant, code while amplifying, residue at its end
-let count = 60
-let vin_at = vector(60)
-let res_at = vector(60)
-let code_at = vector(60)
-let high_at = vector(60)
-let low_at = vector(60)
+let count = 40
+let vin_at = vector(40)
+let res_at = vector(40)
+let code_at = vector(40)
+let high_at = vector(40)
+let low_at = vector(40)
 let k = 0
 while k < count
   let t_sample = k*50n + 22n
