@@ -40,7 +40,7 @@ rinn vinn_src vinn 50
 * bisection. search=0 runs each whole window as one staircase in place of the bisection.
 .param threshold=125m
 .param span=31m
-.param step=1m
+.param step=0.5m
 .param run_in=1
 .param warm=2
 .param search=1
