@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -11,6 +12,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
+import hd_runs  # noqa: E402
 import measure  # noqa: E402
 import post_hd  # noqa: E402
 import post_offset  # noqa: E402
@@ -144,6 +146,27 @@ def test_harmonics_reject_records_that_fold_low_orders(count, cycles):
 
 @pytest.mark.parametrize("count,cycles", [(16, 1), (16, 3), (32, 3), (32, 15)])
 def test_harmonics_accept_records_that_fold_none(count, cycles):
+    assert measure.harmonics(tone(cycles, 0.5, count), cycles)[0] == pytest.approx(0.5, rel=1e-9)
+
+
+def record_of(lines):
+    values = {}
+    for line in lines:
+        match = re.match(r"\.param (cycles|samples)=(\d+)\s*$", line.strip())
+        if match:
+            values[match.group(1)] = int(match.group(2))
+    return values["cycles"], values["samples"]
+
+
+@pytest.mark.parametrize("bench", ["hd", "gain", "hd_cm_step", "hd_nyquist", "floor"])
+def test_bench_records_are_readable(bench):
+    with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
+        cycles, count = record_of(handle)
+    assert measure.harmonics(tone(cycles, 0.5, count), cycles)[0] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_search_record_is_readable():
+    cycles, count = record_of(hd_runs.hd_body(35)[:-1])
     assert measure.harmonics(tone(cycles, 0.5, count), cycles)[0] == pytest.approx(0.5, rel=1e-9)
 
 
