@@ -42,7 +42,7 @@ rinn vinn_src vinn 50
 .param span=31m
 .param step=0.5m
 .param run_in=1
-.param warm=2
+.param warm=0
 .param search=1
 .csparam threshold={threshold}
 .csparam span={span}
