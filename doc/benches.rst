@@ -7,63 +7,136 @@ stage through 50 ohm sources with 2 ns input edges and 150 ps clock edges throug
 load the residue with the next stage's input network (``benches/lib/next_stage.spice``),
 and take the references through 25 ohm.
 
+Residue distortion
+------------------
+
+The hd deck (``benches/lib/hd_body.spice``) drives the chain with the DAC decisions held
+at zero. The benches hd, gain, hd_cm_step, hd_nyquist and floor set its bias code, input
+common mode, cycle count and record length, and the searches and sweeps set the same from
+``python/hd_runs.py``. The run first converts a square of +-0.25 V, and conversions 3 and
+4 set the sine's amplitude for a 1.00 Vpp-diff residue. The control section stops the
+transient at 247 ns, removes the square, sets the amplitude and goes on. One conversion
+of the sine is a warm-up, and the record follows. ``python/post_hd.py`` reads the
+spectrum at the cycle count that the record carries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Benches
+     - Record
+     - Input
+     - Conversions in all
+   * - hd, gain, hd_cm_step, floor, searches and sweeps
+     - 16 conversions, 1 cycle
+     - 1.25 MHz
+     - 22
+   * - hd_nyquist
+     - 32 conversions, 15 cycles
+     - 9.375 MHz
+     - 38
+
+A short coherent record folds the higher harmonics onto the bins that are read. The
+chain's fifth harmonic is near -73 dBc at tt (bin 5 of the 16-conversion record), and its
+seventh and ninth together near -85 dBc (bin 7), so records of 8 or 12 conversions would
+add them to HD3. In 16 conversions of one cycle the first orders that fold onto HD2 and
+HD3 are the 14th and the 13th. ``measure.harmonics`` refuses a record in which any order
+up to the eleventh folds onto the fundamental, HD2 or HD3.
+
+The bias node needs about three conversions after the start to reach its periodic level
+(design failures, First conversions after the start), and the gain after a start or a
+code step drifts by some hundredths of a percent for longer. The sine therefore follows
+the amplitude pass without a restart, five conversions after the start. The earlier deck
+restarted the transient after the amplitude pass and took its 32-conversion record after
+one warm-up conversion, so its first samples were taken while VB sagged (1.1 mV of error
+in the second sample at tt). That error spread over the whole spectrum at -65 to -80 dBc
+and set most of the HD2 and part of the HD3 that the earlier deck read on the nominal
+design (section Short runs).
+
 CPU time
 --------
 
 The chain benches (hd, gain, hd_cm_step, hd_nyquist, floor, offset, trim and the sweeps)
 carry both comparators, the ladder and the extracted amplifier. Their comparators resolve
-at every conversion, which forces short time steps, so one hd run costs about ten times
-what it did on the first chain. The table gives CPU seconds for one run at tt, measured
-at ``reltol=1e-4`` with 0.1 ns steps, before the change described below.
+at every conversion, which forces short time steps, and a chain run costs about 8 ms of
+CPU time a time point, so the CPU time of a run follows the number of conversions that it
+simulates. Each bench now runs only the conversions that its figure needs (section Short
+runs). The table gives CPU seconds for one run at ``reltol=3e-4`` before and after that
+change, with one ngspice thread a run.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated
-     - CPU time (s)
+     - Simulated now
+     - Before (s)
+     - Now (s)
      - How it was measured
    * - hd, gain, hd_cm_step
-     - 4-conversion amplitude pass, then 32 conversions of a sine
-     - about 270
-     - ``make trim`` of 2026-12-20: 33 hd runs took 8,786 s of CPU, nine side by side
-       on eight cores
+     - 5 conversions of the amplitude pass, one warm-up and 16 conversions of a sine
+       (22 conversions, 14,115 time points at tt), in place of 5, a restart, one warm-up
+       and 32 (38 conversions, 21,109 time points)
+     - 147
+     - 90
+     - the tt deck that ``signoff`` wrote, run with ``/usr/bin/time`` and signoff's init
+       file, the two forms side by side beside other runs (load average 6 to 9 on the
+       eight cores)
    * - hd_nyquist
-     - as hd, with 15 cycles of the sine in 32 conversions (9.375 MHz)
-     - 240
-     - ``signoff sim`` at tt with all cores busy
+     - as hd, with 15 cycles in 32 conversions (9.375 MHz), 38 conversions in all as
+       before
+     - 184
+     - 200
+     - ``/usr/bin/time`` around ``signoff sim -j 1`` at the three corners, user time over
+       three runs, one after the other beside other runs
    * - gain_agreement
      - the hd deck at the stored code and the stage ramp, two runs side by side
-     - 559
-     - ``signoff sim`` at tt with all cores busy
+     - the hd run 147, and the stage ramp
+     - the hd run 90, and the stage ramp
+     - the hd run as above; the stage ramp is unchanged and was not measured again
+   * - thresholds
+     - a bisection over +-31 mV on a 0.5 mV grid (seven conversions) and a rising
+       staircase (about four) in each window, about 22 conversions in place of two
+       warm-up conversions and about 24 (9,412 time points in place of 11,001 in
+       sample 1 at tt)
+     - 35.2
+     - 30.6
+     - as hd, sample 1 at tt
+   * - offset
+     - a warm-up, two conversions at zero and one at +0.1 V, in place of four after the
+       warm-up (2,518 time points in place of 3,151)
+     - 23.4
+     - 18.4
+     - as hd, sample 1 at tt
+   * - code_step
+     - the whole stage, 20 conversions at code 29 and 20 at code 33, in place of 40 at
+       code 33 (25,277 time points in place of 37,907)
+     - 293
+     - 218
+     - as hd, at tt
    * - trim
-     - the signed third harmonic at codes 0 and 63, then three rounds of three codes
-     - 2,930 a corner, 1,182 s of wall time for all three
+     - the signed third harmonic at codes 0 and 63, then three rounds of three codes, on
+       the hd deck
+     - 2,930 a corner at ``reltol=1e-4``
+     - not measured; it runs the hd deck
      - ``make trim`` of 2026-12-20
    * - amp (``signoff/cdl_amp.toml``)
      - 450 ns, the extracted amplifier alone
      - 15
+     - 15
      - ``signoff sim`` at tt
-   * - thresholds
-     - two warm-up conversions, then a bisection and a short rising staircase in each
-       window, about 25 conversions
-     - 75
-     - ``signoff sim`` at tt without mismatch, alone; 73 to 79 a run in the 30-sample
-       runs of each corner (their user time over 30)
    * - model
-     - the runs of the model bench (below), two side by side, and the model in Icarus
-     - 2,093 at tt, 1,635 at ss_cold, 1,961 at ff_hot; wall time 14 to 18 minutes
+     - the runs of the model bench (below), four side by side, and the model in Icarus
+     - 2,093 at tt, 1,635 at ss_cold, 1,961 at ff_hot, two decks side by side
+     - not measured; its hd32 and threshold runs are shorter
      - ``/usr/bin/time`` around ``signoff sim`` at each corner, with a load average of
        9.5 to 12 on the eight cores
-   * - stage, offset, noise, capture
-     - the whole stage on its ramp, one mismatch sample, .noise, 100 ns of the capture
-     - 78, 4.5, 1.3 and 6.4 on the first chain
-     - ``/usr/bin/time`` around ``signoff sim`` on the schematic netlists; not measured
-       again alone
-   * - code_step
-     - the whole stage, 20 conversions at code 29 and 40 at code 33
-     - 648 at ss_cold
-     - ``/usr/bin/time`` around ``signoff sim`` with other runs on the machine
+   * - stage, noise, capture
+     - the whole stage on its ramp, .noise, 100 ns of the capture
+     - 78, 1.3 and 6.4 on the first chain
+     - unchanged, not measured again
+     - ``/usr/bin/time`` around ``signoff sim`` on the schematic netlists
+
+The short hd run takes more time points a conversion than the earlier one (642 against
+556 on average), so it saves 39% of the CPU time for 42% fewer conversions.
 
 In the CI run of 2026-12-20 (``.ci/run`` in a fresh clone of commit fa43d58 with an empty
 HOME, eight cores, the core count left to ``signoff``), the whole run took 116.6 minutes
@@ -86,6 +159,16 @@ model bench runs four decks side by side, so that at ss_cold its stage ramp alon
 its time in the fault stage. In the run of commit 45625e6 CI took 78.0 minutes (the
 stage's rows 4,139 s, its faults 492 s, 575 minutes of user CPU time).
 
+The short runs of section Short runs are estimated to take the CPU time of that run from
+575 to about 460 minutes. The HD2 mismatch samples fall from about 145 to 88 minutes, the
+comparator threshold samples from 110 to 96 and the offset samples from 65 to 51. The
+code step and the hd run of gain_agreement save about 8 minutes, the other runs of the hd
+deck (hd3_trimmed, the gain rows, hd_cm_step and the hd2_layout fault) about 17, and the
+model bench's hd and threshold runs about 4. The estimate scales each share by the ratio
+of the CPU times in the table and leaves the rest of the model bench and the stage ramp as
+they were. No CI run has measured it. gain_agreement, whose stage ramp is now the longest
+single project run, starts first among the project rows.
+
 Time step and tolerance
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -95,7 +178,8 @@ allows, so the tolerance was relaxed from ``reltol=1e-4`` to ``3e-4`` and the ch
 points decks, and the record benches built on the hd deck) now limit the time step to
 0.2 ns in place of the 0.1 ns that their print step implied. The thresholds, capture and
 amplifier benches keep their own steps. The table gives the hd bench at tt at the stored
-code 35, run from the deck that ``signoff`` wrote in that CI run with only the options
+code 35 with the earlier record (restarted after the amplitude pass, section Residue
+distortion), run from the deck that ``signoff`` wrote in that CI run with only the options
 and the step changed (ngspice with ``signoff``'s own init file, one thread). Time points
 are the transient time points that ngspice's ``rusage`` reported at the end of the run.
 The CPU times of the marked rows come from four runs side by side on an otherwise idle
@@ -178,6 +262,135 @@ on every run.
 ``make trim-spread`` with 8 samples at three corners and two temperatures (48 searches,
 four side by side with two ngspice runs each) took about 140 minutes of wall time on eight
 cores on 2026-12-20.
+
+Short runs
+~~~~~~~~~~
+
+Each shortened bench was run in its earlier form (the decks of commit 6c363f8, through a
+copy of the configuration that points at them) and in its present form, at every corner,
+on the nominal design and on samples 1 to 4 where the bench runs samples (``signoff sim
+CONFIG BENCH --corner CORNER --samples 4 -j 1``). The hd deck was also run with the
+earlier record on the present deck (3 cycles in 32 conversions without the restart, the
+columns "warm 32"), which separates the record's length from the restart. Gains are the
+fundamental's amplitude over the input's.
+
+.. table:: hd bench at the stored code (HD in dBc)
+
+   =========  ==========  =======  ======  ==========  =======  ======  ===========  =======  =======
+   Run        HD3 before  warm 32  now     HD2 before  warm 32  now     gain before  warm 32  now    
+   =========  ==========  =======  ======  ==========  =======  ======  ===========  =======  =======
+   tt         -80.71      -74.98   -75.01  -73.94      -93.44   -90.54  1.89461      1.89409  1.89418
+   tt 1       -68.47      -71.46   -71.20  -68.93      -66.40   -66.15  1.90546      1.90494  1.90509
+   tt 2       -64.80      -66.67   -66.33  -70.51      -79.52   -75.43  1.91373      1.91315  1.91325
+   tt 3       -61.13      -60.22   -60.30  -71.54      -80.12   -76.07  1.87171      1.87118  1.87117
+   tt 4       -66.49      -64.83   -65.30  -66.94      -72.21   -72.16  1.88354      1.88301  1.88309
+   ss_cold    -77.01      -80.36   -86.91  -72.63      -83.44   -93.06  1.93507      1.93436  1.93472
+   ss_cold 1  -64.99      --       -66.20  -63.48      --       -60.94  1.94735      --       1.94711
+   ss_cold 2  -62.61      --       -64.11  -70.75      --       -74.90  1.95569      --       1.95539
+   ss_cold 3  -61.00      --       -60.29  -70.53      --       -80.20  1.91178      --       1.91148
+   ss_cold 4  -68.36      --       -66.12  -64.28      --       -67.00  1.92380      --       1.92337
+   ff_hot     -79.58      -73.67   -71.91  -74.88      -91.84   -91.20  1.86133      1.86092  1.86109
+   ff_hot 1   -69.98      --       -70.92  -78.46      --       -69.44  1.87175      --       1.87156
+   ff_hot 2   -65.79      --       -67.63  -72.39      --       -81.88  1.88043      --       1.88022
+   ff_hot 3   -61.88      --       -61.02  -73.34      --       -76.41  1.83918      --       1.83899
+   ff_hot 4   -67.63      --       -65.25  -69.98      --       -78.45  1.85018      --       1.84995
+   =========  ==========  =======  ======  ==========  =======  ======  ===========  =======  =======
+
+The gain agrees within 0.03% in every run. HD does not agree with the earlier deck: the
+earlier record's start-up error (section Residue distortion) set HD2 on the nominal design
+at -72.6 to -74.9 dBc, where a warm stage reads -83 to -93 dBc, and moved HD3 by up to
+10 dB near the null. Against the warm 32-conversion record the 16-conversion record agrees
+within 0.5 dB wherever the figure lies above about -72 dBc (HD3 of every sample at tt,
+HD2 of samples 1 and 4 at tt, HD3 at tt without mismatch). Below that, both records read
+their numerical floor: at ``reltol=3e-4`` with a 0.2 ns step the residue samples scatter
+by 30 to 120 uV, about -85 dBc a bin in 16 conversions, and the two records differ by up
+to 6.5 dB there (HD3 at ss_cold without mismatch, -80.36 against -86.91 dBc). The same
+holds with six warm-up conversions in place of one (HD3 at ss_cold -75.80 and -76.82 dBc,
+at ff_hot -73.10 and -71.38 dBc for 32 and 16 conversions). The rows that read these
+figures hold them at -55 to -70 dBc.
+
+.. table:: Comparator thresholds (mV)
+
+   =========  ===========  ========  ==========  =======
+   Run        HIGH before  HIGH now  LOW before  LOW now
+   =========  ===========  ========  ==========  =======
+   tt         124.25       124.25    -124.25     -124.25
+   tt 1       129.75       129.75    -127.24     -127.25
+   tt 2       125.25       125.25    -122.75     -122.75
+   tt 3       123.25       123.25    -120.75     -120.75
+   tt 4       125.75       125.75    -126.25     -126.25
+   ss_cold    124.75       124.75    -124.25     -124.75
+   ss_cold 1  129.25       129.25    -127.25     -127.25
+   ss_cold 2  125.25       125.25    -123.25     -123.25
+   ss_cold 3  123.25       123.25    -120.75     -120.75
+   ss_cold 4  125.25       125.25    -126.25     -126.25
+   ff_hot     124.25       124.25    -124.25     -124.25
+   ff_hot 1   130.25       129.75    -127.25     -127.25
+   ff_hot 2   125.25       125.25    -121.75     -121.75
+   ff_hot 3   122.75       122.75    -120.75     -120.75
+   ff_hot 4   126.25       126.25    -126.25     -126.25
+   =========  ===========  ========  ==========  =======
+
+The transition points move by at most 0.5 mV, one step of the grid, in two of the 15
+runs (LOW at ss_cold, HIGH in sample 1 at ff_hot). The search's path to the bracket
+differs, and the comparator's threshold moves with its recent decisions by some tenths of
+a millivolt. A 1 mV grid over the same window read up to 0.75 mV from the earlier search
+(section Comparator thresholds).
+
+.. table:: Input-referred offset
+
+   =========  ===========  ========  ===============  ===========  ========
+   Run        Before (mV)  Now (mV)  Difference (mV)  gain before  gain now
+   =========  ===========  ========  ===============  ===========  ========
+   tt         0.031        0.030     -0.000           1.8985       1.8999  
+   tt 1       -2.404       -2.398    +0.006           1.9109       1.9157  
+   tt 2       -0.166       -0.166    +0.000           1.9205       1.9208  
+   tt 3       -1.554       -1.553    +0.001           1.8715       1.8727  
+   tt 4       0.089        0.089     -0.000           1.8854       1.8858  
+   ss_cold    0.027        0.027     -0.000           1.9407       1.9424  
+   ss_cold 1  -2.325       -2.316    +0.009           1.9548       1.9625  
+   ss_cold 2  -0.159       -0.159    +0.000           1.9643       1.9646  
+   ss_cold 3  -1.548       -1.547    +0.001           1.9133       1.9147  
+   ss_cold 4  0.047        0.047     +0.000           1.9275       1.9268  
+   ff_hot     0.036        0.036     -0.000           1.8640       1.8650  
+   ff_hot 1   -2.468       -2.465    +0.003           1.8750       1.8776  
+   ff_hot 2   -0.157       -0.157    +0.000           1.8855       1.8857  
+   ff_hot 3   -1.550       -1.549    +0.001           1.8384       1.8394  
+   ff_hot 4   0.128        0.128     -0.000           1.8510       1.8515  
+   =========  ===========  ========  ===============  ===========  ========
+
+The offset moves by at most 0.009 mV. The bench's own gain figure, now from one
+conversion, moves by up to 0.4%, which changes the offset by less than 0.01 mV.
+
+.. table:: Code step, gain bench and the other records
+
+   ==========  =======  ========  =========  =======  ========  =========  =======
+   Bench       Corner   A before  A warm 32  A now    B before  B warm 32  B now  
+   ==========  =======  ========  =========  =======  ========  =========  =======
+   code_step   tt       5                    5        1.87503              1.87487
+   code_step   ss_cold  4                    4        1.73945              1.73933
+   code_step   ff_hot   4                    4        1.98979              1.98984
+   gain        tt       1.86909   1.86846    1.86866  -60.19    -59.52     -59.18 
+   gain        ss_cold  1.76580   1.76475    1.76506  -42.36    -42.17     -42.18 
+   gain        ff_hot   1.96623   1.96596    1.96613  -51.26    -51.53     -51.64 
+   hd_cm_step  tt       -75.38               -79.08   -69.48               -87.64 
+   hd_cm_step  ss_cold  -73.74               -90.33   -69.23               -86.18 
+   hd_cm_step  ff_hot   -89.93               -73.32   -71.27               -94.90 
+   hd_nyquist  tt       -69.82               -67.16   -88.81               -98.51 
+   hd_nyquist  ss_cold  -66.42               -68.85   -89.35               -94.59 
+   hd_nyquist  ff_hot   -76.52               -69.98   -85.93               -85.22 
+   ==========  =======  ========  =========  =======  ========  =========  =======
+
+Column A holds ``settle_conversions`` for the code step, the gain for the gain bench and
+HD3 (dBc) for hd_cm_step and hd_nyquist. Column B holds ``gain_after``, HD3, HD2 and HD2.
+The code step's count is the same at every corner. The gain bench's gain at code 32
+moves by at most 0.042% (ss_cold, towards its 1.75 limit). The restart's removal lowers
+it by 0.059% there, and the shorter record raises it by 0.018%. Its HD3 at code 32 lies well above the floor and
+moves by 1.0 dB at tt, 0.67 dB of it from the restart and 0.34 dB from the record.
+hd_cm_step and hd_nyquist read HD3 and HD2 at -66 to -99 dBc, where the start-up error
+and the numerical floor set the figures, and they move by up to 16.6 dB (HD3 of
+hd_cm_step at ff_hot). hd_nyquist keeps its 32-conversion record, so its change is the
+restart's alone. Its HD3 at tt now reads -67.16 dBc, past the -70 dBc of the stretch row.
 
 Model bench
 -----------
@@ -303,13 +516,20 @@ Code step
 steps from 29 to 33 at 1.0 us, the start of conversion 20, with 3 ns edges through
 1 kohm on each pin. The input alternates between -0.1 V and +0.1 V differential through
 50 ohm per side, inside both thresholds, so every decision is zero, and the run goes on
-for 40 conversions after the step. ``python/post_code_step.py`` fits the residue's gain
+for 20 conversions after the step. ``python/post_code_step.py`` fits the residue's gain
 and offset against the input over the last eight conversions before the step
 (``gain_before``) and over the last eight of the run (``gain_after``). The gain of each
 conversion after the step is its residue less that final offset, over its input.
 ``settle_conversions`` counts the conversions from the step until every later gain lies
 within 0.1% of the mean of the last eight, and a run whose last eight still spread
-beyond that band reads the full 40.
+beyond that band reads the full 20.
+
+The gain still drifts by 0.01 to 0.03% for about 15 conversions after the step, so the
+final mean moves a little with the record's length. At tt the fifth conversion after the
+step lies 0.106% from the final mean of a 20-conversion record and 0.114% from that of
+a 40-conversion one, both outside the band, and the count reads 5 with either, but a
+16-conversion record reads 4. Records of 20 conversions after the step give the same count
+as 40 at every corner (5, 4 and 4 at tt, ss_cold and ff_hot).
 
 Comparator thresholds
 ---------------------
@@ -324,9 +544,9 @@ and ``error_worst_mv``, the larger magnitude of the two errors. The row
 comparator_thresholds holds ``error_worst_mv`` within 30 mV in 30 seeded mismatch
 samples at every corner.
 
-Each window covers +-40 mV around its threshold on a 0.5 mV grid. The deck's control
+Each window covers +-31 mV around its threshold on a 0.5 mV grid. The deck's control
 section stops the transient 29 ns into every conversion, reads the captured decisions and
-sets the next input level. After two warm-up conversions a bisection finds two
+sets the next input level. From the first conversion a bisection finds two
 neighbouring levels that read apart, and a rising staircase then runs from one level
 below them to one level past its first reading above the threshold. The transition
 point is the midpoint between the staircase's last level that read below and its first
@@ -341,13 +561,28 @@ clear up to 125.5 mV on the staircase. The staircase therefore runs on past its 
 when it has not crossed, and starts two levels lower when its first level already reads
 above.
 
-You can run a plain staircase over both windows with ``--at search=0`` (324
-conversions). At tt without mismatch it gives the same transition points as the search
-and takes 936 s of CPU time, so the row runs the search.
+The row's 30 mV limit alone would allow a much coarser grid, but the model bench takes
+its threshold errors from this deck (without mismatch for the row model_transitions,
+which holds the model's transitions within 5 mV of the stage's, and at seeds 1 to 3 for
+the model's SNDR), and the short runs were held to 0.5 mV of the earlier search. A 1 mV
+grid read within 0.25 mV of the 0.5 mV grid in 14 of 15 runs, but 0.75 mV apart in
+sample 1 at ff_hot, where HIGH lies near 130 mV and a level at 130.0 mV read below on one
+grid and above on the other. The grid therefore stays at 0.5 mV, which places each
+transition within 0.25 mV, and the window shrinks from +-40 mV to +-31 mV, so that the
+bisection takes seven conversions in place of eight. A threshold more than 31 mV from its
+nominal value has no crossing in its window and fails the run, as it would fail the row.
+The two warm-up conversions that preceded the search are gone, because the staircase,
+which alone is measured, starts at least six conversions after the start. Without them
+the transition points lie within 0.5 mV of the earlier search's in all 15 runs of the
+comparison (section Short runs).
 
-The table comes from the 30-sample runs of 2026-12-20 at ``reltol=1e-4``. In the CI run of
-commit 45625e6, at ``reltol=3e-4``, the worst errors are 12.25, 11.75 and 11.75 mV at tt,
-ss_cold and ff_hot.
+You can run a plain staircase over both windows with ``--at search=0`` (252
+conversions). Over +-40 mV (324 conversions) it gave the same transition points as the
+search at tt without mismatch and took 936 s of CPU time, so the row runs the search.
+
+The table comes from the 30-sample runs of 2026-12-20 at ``reltol=1e-4`` over +-40 mV.
+In the CI run of commit 45625e6, at ``reltol=3e-4``, the worst errors are 12.25, 11.75 and
+11.75 mV at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1

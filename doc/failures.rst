@@ -300,6 +300,18 @@ First conversions after the start
    The ramp now starts after four warm-up periods (0.41 LSB at tt), and a supply for the
    cascode gates that does not load IBIAS is an open item.
 
+Start-up in the residue record
+   The hd deck restarted the transient after its amplitude pass and took its 32-conversion
+   record after one warm-up conversion, while VB still sagged towards its periodic level
+   (see First conversions after the start). The second sample carried 1.1 mV of error at
+   tt, and the spectrum held -65 to -80 dBc in every bin. On the nominal design this set
+   HD2 (-73.9 dBc at tt, against -93.4 dBc for the same record on a warm stage) and moved
+   HD3 by several decibels (-80.7 against -75.0 dBc at tt, -77.0 against -80.4 dBc at
+   ss_cold). The deck now goes on from the amplitude pass without a restart, so the sine
+   starts five conversions after the start. The stored bias codes and the HD2 figures of
+   the extracted amplifier above (Second harmonic of the extracted amplifier) were taken
+   with the earlier deck.
+
 Search time
    The first code search on the extracted amplifier with the comparators on the chain
    stopped at signoff's 30-minute limit for a command bench: eight bisection steps of
