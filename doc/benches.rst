@@ -306,8 +306,10 @@ their numerical floor: at ``reltol=3e-4`` with a 0.2 ns step the residue samples
 by 30 to 120 uV, about -85 dBc a bin in 16 conversions, and the two records differ by up
 to 6.5 dB there (HD3 at ss_cold without mismatch, -80.36 against -86.91 dBc). The same
 holds with six warm-up conversions in place of one (HD3 at ss_cold -75.80 and -76.82 dBc,
-at ff_hot -73.10 and -71.38 dBc for 32 and 16 conversions). The rows that read these
-figures hold them at -55 to -70 dBc.
+at ff_hot -73.10 and -71.38 dBc for 32 and 16 conversions). With six warm-up conversions
+the two records also differ by 0.53 and 0.68 dB in HD3 of samples 1 and 2 at tt (-71.4
+and -66.3 dBc), so above the floor the records agree only to about half a decibel. The
+rows that read these figures hold them at -55 to -70 dBc.
 
 .. table:: Comparator thresholds (mV)
 
