@@ -39,10 +39,10 @@ rinn vinn_src vinn 50
 * comparator's threshold by some tenths of a millivolt, which can mislead the
 * bisection. search=0 runs each whole window as one staircase in place of the bisection.
 .param threshold=125m
-.param span=40m
+.param span=31m
 .param step=0.5m
 .param run_in=1
-.param warm=2
+.param warm=0
 .param search=1
 .csparam threshold={threshold}
 .csparam span={span}
