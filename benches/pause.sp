@@ -41,6 +41,10 @@ xdut vinp vinn resp resn high low vrefp vrefn iref code0 code1 code2 code3 code4
 + ph1 ph1e phr ph2 pha vdd 0 viodeg
 xload resp resn phn phne vdd 0 next_stage
 
+* Run this deck at reltol=1e-4, because at the chain benches' 3e-4 conversions of one
+* input scatter by up to 0.2 LSB from one to the next.
+.option reltol=1e-4
+
 * carry the schedule into the control section
 .csparam start1={start1}
 .csparam start2={start2}
