@@ -315,3 +315,87 @@ unless a row says extracted.
      - Every unit gate stays on pbias, and each bit steers its units' current to IOUT or
        to a dump held near IOUT's level, so a code change moves no gate charge.
      - code_step bench, a step from 29 to 33 (row code_step)
+
+Review of release 3
+-------------------
+
+Release 3 was run again from a clean clone, the stage was driven through a clock pause,
+near Nyquist and with ripple on VDD, and the plan of the bias search and the drawn
+sampler was read against the netlists. R15 to R19 concern the bias search and the drawn
+sampler, which are not built yet. Figures are from the extracted amplifier with the other
+blocks as schematic transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R12
+     - The cascode gates were driven from the IBIAS node, so every conversion drew their
+       charge from IBIAS and disturbed VB. HD2 on the extracted amplifier was -72.6 to
+       -74.9 dBc.
+     - serious
+     - The cascode gate line runs from its own pin VC, a half-scale replica stack fed by
+       the bias DAC's second output IOUTC (half of IOUT at every code) with 4 pF of its
+       own. VB carries no switching charge. Part of the earlier HD2 came from the hd
+       deck's start-up (testbenches, section Residue distortion), which the shorter deck
+       no longer has.
+     - row hd2_layout, before and after in the design failures (Cascode gate charge
+       drawn from IBIAS)
+   * - R13
+     - CI took 78 to 83 minutes on eight cores, most of it in runs longer than their
+       figures need.
+     - serious
+     - The hd deck records 16 conversions of one cycle without a restart, the threshold
+       search runs on a 0.5 mV grid over +-31 mV without warm-up, the offset bench takes
+       four conversions, the code step ends 20 conversions after the step, and the model
+       bench fits its gain on 14 levels of the stage ramp. No row, corner, sample count
+       or fault was dropped. The 45-minute target is not reached (see the README).
+     - the CPU table and the short-run tables in the testbenches; the CI run's time
+   * - R14
+     - The first conversion after a start or a pause of the clock read about 4.5 LSB wrong,
+       because VB sagged back over four conversions.
+     - serious
+     - R12's fix. The stage ramp's warm-up periods are taken out.
+     - pause bench, 2 us and 10 us pauses at three input levels (row pause_recovery)
+   * - R15
+     - Forced decisions launched inside PH2 would flip the DAC during integration.
+     - blocker
+     - Not built yet: the bias search logic and the sampler's calibration switches come
+       in the next releases.
+     - the logic's bench and the detector bench, when built
+   * - R16
+     - TSEL[1:0] cannot name the five test levels.
+     - serious
+     - Not built yet: TSEL[2:0] is in the planned ports of the logic and the sampler.
+     - the detector bench, when built
+   * - R17
+     - The ladder's taps droop under the sampling capacitors, so a model fed the nominal
+       levels disagrees with the transistors by about 39%.
+     - serious
+     - Not built yet: the model will take the levels that the transistor run samples.
+     - detector_model, when built
+   * - R18
+     - A partial calibration set would enter the decision and drive the code to the rail.
+     - serious
+     - Not built yet: the logic will hold each set in its own register and add only
+       complete sets.
+     - the logic's bench, when built
+   * - R19
+     - The sampler's row would fail on cases that the stage never meets.
+     - serious
+     - Not built yet: the sample bench will keep only the cases with |v - 0.25 D| within
+       0.27 V.
+     - sampling_block on the extracted sampler, when built
+   * - R20
+     - A 10 mV step of VDD moves the D = +1 and -1 residues by up to 0.5 LSB at ss_cold.
+     - serious
+     - Not mended. The supply_step bench located two parts: the timing of the DAC flip
+       against the bottom-plate short, which both move with VDD in opposite directions,
+       and a dynamic change of the bias DAC's output (design failures, DAC step against
+       VDD). Three attempts inside the sampler are recorded there. The row stays open.
+     - supply_step bench (row supply_step, open in ``signoff/pending``)
