@@ -429,8 +429,9 @@ read from ``trim/codes.spice``.
      - ``benches/noise.sp``
      - sigma_n, the input-referred noise_uvrms (amplifier noise and the sampled kT/C
        terms)
-   * - stage
-     - ``benches/stage.sp``
+   * - ramp
+     - ``benches/lib/stage_points.spice`` at the stored code on 14 levels of the stage
+       bench's ramp (every fourth of its 52 levels and the last)
      - the gain fitted to the transistors' ramp
    * - hd32
      - the hd deck at code 32
@@ -459,9 +460,10 @@ in every run.
      - worst of the seeds
      - the 58 dB limit
    * - gain_error_pct
-     - the 64 sampled inputs of the stage run, with the gain fitted as on the transistors
+     - the 14 sampled inputs of the ramp run, repeated 64 times, with the gain fitted as
+       on the transistors
      - worst of the seeds
-     - the gain fitted to the stage run
+     - the gain fitted to the ramp run
    * - noise_spread_error_pct
      - 4096 conversions of 0 V
      - worst of the seeds
@@ -488,6 +490,17 @@ orthogonal to every term of the cubic.
 Because the model's seed is fixed, noise_spread_error_pct depends only on its sequence
 of draws, and it reads 0.55% at every corner.
 
+The ramp run replaced the whole stage ramp (64 conversions after four warm-up periods)
+to save about 50 conversions at each corner. On the design before the cascode gate line
+had its own source, at tt, the transistors' gain fitted to the 14 levels was 1.88883
+against 1.88845 on the whole ramp (0.02%), and gain_error_pct read 0.206% with the 14
+levels repeated 64 times against 0.218% on the whole ramp with the same model
+parameters (0.218 to 0.248% for model seeds 1 to 4). Converted once, the 14 levels read
+0.266%, because the model's noise then moves its fitted gain by about 0.05%, hence the
+repeats. The whole ramp's figures come from ``signoff sim signoff/viodeg.toml stage
+--corner tt`` and the model in Icarus with the parameters of the short run (``signoff
+sim signoff/viodeg.toml model --corner tt``). The comparison was made at tt only.
+
 Drawn amplifier
 ---------------
 
@@ -501,8 +514,9 @@ alternates +-0.22 V after one conversion at zero, which gives about 1 Vpp-diff o
 through the same measurement as the stage bench (``python/post_amp.py``).
 
 The configuration holds the amplifier alone, so IBIAS and VC are fed by ideal current
-sources at the bias DAC's two outputs for the stored code of each corner (35, 55 and 21).
-The currents were taken from a DC operating point of the ``bias_dac`` schematic into the
+sources at the bias DAC's two outputs for the stored code of each corner (35, 55 and 21) of
+the earlier trim. The stored codes are now 31, 49 and 18, and the currents were not taken
+again for them. The currents were taken from a DC operating point of the ``bias_dac`` schematic into the
 extracted amplifier's replica and gate line stack at each corner, with the corner headers
 that ``make trim`` used.
 
@@ -538,6 +552,41 @@ step lies 0.106% from the final mean of a 20-conversion record and 0.114% from t
 a 40-conversion one, both outside the band, and the count reads 5 with either, but a
 16-conversion record reads 4. Records of 20 conversions after the step give the same count
 as 40 at every corner (5, 4 and 4 at tt, ss_cold and ff_hot).
+
+Clock pause
+-----------
+
+``benches/pause.sp`` runs the whole stage into the next stage's load and stops every
+phase at its level at the period boundary, the reset state of the operating point, for
+2 us and for 10 us (``benches/lib/paused_phases.spice``). The phases run as trains of
+whole periods, so the table is in step after each pause. The input is +0.45 V (D = +1)
+through the first two pauses, 0.1 V (D = 0) through the next two and -0.45 V (D = -1)
+through the last two, and each run of conversions before a pause has at least four at
+one level. ``python/post_pause.py`` rebuilds each conversion's input with the stage's
+gain fitted to all of them and prints ``error_lsb``, the largest change between the last
+conversion before a pause and the first after it, in 10-bit LSB, with the worst of each
+pause length and ``drift_before_lsb``, the change between the last two conversions before
+each pause.
+
+The deck runs at ``reltol=1e-4`` with a 1 ns step limit. At the chain benches' 3e-4, two
+steady conversions of one input differed by up to 0.2 LSB, and the figure read 0.26,
+0.24 and 0.46 LSB at tt, ss_cold and ff_hot against 0.16 and 0.35 LSB at 1e-4 at tt and
+ff_hot. A 10 ns step limit, which lets a paused clock pass in fewer points, left the
+first conversion after the 10 us pause 1.1 LSB wrong at tt, while 1 ns and 0.5 ns agreed
+within 0.005 LSB (0.264 and 0.260 LSB, copies of the tt run at 3e-4 with signoff's
+init file). On the design before the cascode gate line had its own source the bench read
+4.62 LSB at tt.
+
+Supply step
+-----------
+
+``benches/supply_step.sp`` runs the whole stage at the stored code with its own VDD
+source, which steps by 10 mV between conversions (4 conversions 5 mV low, 4 high and 4
+low again) at fixed inputs of 0, -0.35 and +0.35 V, after five settling conversions at
+each. ``python/post_supply_step.py`` prints ``step_lsb``, the largest change of the
+residue across a step in each decision region, divided by the stage's gain and referred to
+the input in 10-bit LSB. The deck runs at ``reltol=1e-4``, because at 3e-4 the flipped
+conversions scatter by about 0.1 LSB from one to the next, as much as the row allows.
 
 Comparator thresholds
 ---------------------

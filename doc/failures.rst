@@ -152,6 +152,10 @@ DAC step against VDD (open)
    window, so that timing needs the amplifier's load or degeneration changed and the
    codes searched again.
 
+   These figures were taken before the cascode gate line had its own source. On the
+   design with its own line and the codes searched again the bench reads 0.16, 0.49 and
+   0.13 LSB at tt, ss_cold and ff_hot (``signoff sim signoff/viodeg.toml supply_step``).
+
    Neither part is mended yet. Inside the sampler, the flip and the short would need a
    timing and switch drive that do not depend on VDD (a constant supply for their gating
    and drivers did it in the copies), and the bias DAC needs to hold its output through
@@ -403,9 +407,11 @@ First conversions after the start
    charged from the IBIAS node at every PHA rise, so VB sagged from its operating-point
    value to a periodic level over about three conversions, and the first conversions were
    sampled on the way. The drawn line's wiring made the sag larger than on the schematic.
-   The ramp now starts after four warm-up periods (0.41 LSB at tt). The line now has a
-   source of its own (see Cascode gate charge drawn from IBIAS), and VB starts within
-   0.2 mV of its running level.
+   The ramp then started after four warm-up periods (0.41 LSB at tt). The line now has a
+   source of its own (see Cascode gate charge drawn from IBIAS), VB starts within 0.2 mV
+   of its running level, and the ramp starts at the first conversion again (0.44 LSB at
+   tt, ``signoff sim signoff/viodeg.toml stage --corner tt`` after the codes were searched
+   again).
 
 Start-up in the residue record
    The hd deck restarted the transient after its amplitude pass and took its 32-conversion
@@ -418,6 +424,18 @@ Start-up in the residue record
    starts five conversions after the start. The stored bias codes and the HD2 figures of
    the extracted amplifier above (Second harmonic of the extracted amplifier) were taken
    with the earlier deck.
+
+Long steps through a clock pause
+   The first version of the pause bench let ngspice take steps of up to 10 ns, so that a
+   stopped clock passed in few points. On the stage with its own cascode gate line it read
+   the first conversion after the 10 us pause 1.34 LSB wrong at tt, against 0.16 LSB after
+   the 2 us pause, and no node of the stage or of the next stage's load differed between
+   the two pauses by more than 0.1 mV at their ends. With a 1 ns limit the same run read
+   0.26 LSB, and with 0.5 ns 0.26 LSB again, so the difference was the integration's and not
+   the circuit's (copies of the tt run with signoff's init file). Holding the next stage in
+   its tracking state through the pause, an ideal bias for the next stage and a stronger
+   output reset were tried first and each left 1.0 to 1.7 LSB. The bench now limits the
+   step to 1 ns.
 
 Search time
    The first code search on the extracted amplifier with the comparators on the chain
