@@ -124,9 +124,11 @@ Power-up order
 The input switches' PMOS wells sit on VREFP. Bring up VDD, then VREFP and VREFN, and
 apply the input only after VREFP has settled, because an input above VREFP forward-biases
 the PMOS source junctions. Keep each input pin between 0 V and VREFP in operation and
-while the references ramp. IREF and the code may be applied with VDD. After power-up the
-amplifier's bias node needs about three conversions to reach its periodic level, so
-discard the first four conversions.
+while the references ramp. IREF and the code may be applied with VDD. The stage
+ramp of the sign-off starts at the first conversion after the reset operating point (row
+function), and the first conversion after the clock has stopped for 2 us or 10 us at the
+reset levels of the phase table lies within 0.5 LSB of a running conversion (row
+pause_recovery), so you can use every conversion.
 
 Electrical characteristics
 --------------------------
@@ -164,36 +166,39 @@ part can keep.
      - ff_hot
      - Source and run
    * - Stored (trimmed) bias code
-     - 35
-     - 55
-     - 21
-     - ``make trim``, 2026-12-20, extracted amplifier
+     - 31
+     - 49
+     - 18
+     - ``make trim``, 2026-12-21, extracted amplifier
    * - HD3 at the power-on code 32, untrimmed (dBc)
-     - -60.4
-     - -42.5
-     - -51.4
+     - -67.8
+     - -45.4
+     - -49.2
      - the same search's run at code 32
    * - HD3 at the stored code, trimmed (dBc)
-     - -80.7
-     - -77.0
-     - -79.6
-     - CI run of commit 45625e6, row hd3_trimmed
+     - CI_HD3_TT
+     - CI_HD3_SS
+     - CI_HD3_FF
+     - CI run of commit CI_COMMIT, row hd3_trimmed
    * - Gain at code 32, untrimmed
-     - 1.869
-     - 1.7658
-     - 1.966
-     - CI run of commit 45625e6, row gain
+     - CI_GAIN_TT
+     - CI_GAIN_SS
+     - CI_GAIN_FF
+     - CI run of commit CI_COMMIT, row gain
    * - Input-referred offset sigma before trim, 30 samples (mV)
-     - 1.82
-     - 1.79
-     - 1.85
-     - CI run of commit 45625e6, rows offset_sigma and offset_sigma_corners (schematic
+     - CI_OFS_TT
+     - CI_OFS_SS
+     - CI_OFS_FF
+     - CI run of commit CI_COMMIT, rows offset_sigma and offset_sigma_corners (schematic
        transistors with the extracted amplifier)
 
-The ``make trim`` runs, and every record in the Records section, were made at
-``reltol=1e-4`` with a 0.1 ns step, before CI moved to ``3e-4`` and 0.2 ns (the testbench
-guide, section Time step and tolerance). In the CI run of commit 45625e6 the model bench's
-hd run at code 32 reads -60.2, -42.4 and -51.3 dBc at tt, ss_cold and ff_hot.
+The ``make trim`` search ran on the hd deck's earlier record (32 conversions after a
+restart, the testbench guide, section Residue distortion) at ``reltol=3e-4``. The records
+further down this section and in the Records section (temperature, IREF law, trim
+spread, sweep and crossed corners) were made before the cascode gate line had a source
+of its own and before the load MIM grew from 7.55 to 8.3 um, at the earlier stored codes
+35, 55 and 21, and at ``reltol=1e-4`` with a 0.1 ns step. They show how the null moves,
+but their codes and levels are those of that design, and they were not made again.
 
 No trim acts on the offset. The comparators need no trim either: their worst threshold
 error over 30 mismatch samples is at most 12.25 mV at every corner, within the 30 mV that the

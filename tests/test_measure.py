@@ -170,19 +170,6 @@ def test_search_record_is_readable():
     assert measure.harmonics(tone(cycles, 0.5, count), cycles)[0] == pytest.approx(0.5, rel=1e-9)
 
 
-def test_post_hd_short_record(tmp_path):
-    x = 0.2674 * np.sin(2 * np.pi * np.arange(16) / 16)
-    y = 1.87 * x + 0.004 * x ** 2 - 0.02 * x ** 3
-    write_table(str(tmp_path / "hd.txt"), ["vin", "res", "gate_cm", "cycles"],
-                zip(x, y, np.zeros(16), np.full(16, 1.0)))
-    figures = post_hd.hd_figures(str(tmp_path))
-    first, hd2, hd3, _ = expected_harmonics(1.87, 0.004, -0.02, 0.2674)
-    assert figures["hd3_dbc"] == pytest.approx(hd3, abs=1e-4)
-    assert figures["hd2_dbc"] == pytest.approx(hd2, abs=1e-4)
-    assert figures["a3"] < 0
-    assert figures["gain"] == pytest.approx(first / 0.2674, rel=1e-6)
-
-
 # gain, decisions, reconstruction, settling
 
 def test_gain_fit_known_slope_and_sign():
@@ -281,11 +268,13 @@ def test_post_stage_case():
     assert figures["settle_mv"] == pytest.approx(0.7, rel=1e-3)
 
 
-def test_post_hd_case(tmp_path):
-    x, y = polynomial_sine(1.87, 0.004, -0.02, 0.2674)
-    gate = np.full(32, 0.2e-3)
+@pytest.mark.parametrize("cycles, count", [(3, 32), (1, 16)])
+def test_post_hd_case(tmp_path, cycles, count):
+    x, y = polynomial_sine(1.87, 0.004, -0.02, 0.2674, cycles=cycles, count=count)
+    gate = np.full(count, 0.2e-3)
     gate[7] = -0.9e-3
-    write_table(str(tmp_path / "hd.txt"), ["vin", "res", "gate_cm", "cycles"], zip(x, y, gate, np.full(32, 3.0)))
+    write_table(str(tmp_path / "hd.txt"), ["vin", "res", "gate_cm", "cycles"],
+                zip(x, y, gate, np.full(count, float(cycles))))
     figures = post_hd.hd_figures(str(tmp_path))
     first, hd2, hd3, ratio = expected_harmonics(1.87, 0.004, -0.02, 0.2674)
     assert figures["hd3_dbc"] == pytest.approx(hd3, abs=1e-4)
