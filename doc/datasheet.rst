@@ -16,7 +16,7 @@ pins, so you trim the residue's HD3 with a code.
                    |   |   |                 |   |              |       |
    VINP/VINN --+--> [ sampler + MIM DAC ] --TOPP/TOPN--> [ cdl_amp ] --> RESP/RESN --> next stage
                |          ^      ^                 VB <--------+   ^
-               |          | HIGH | LOW                         |   | IBIAS
+               |          | HIGH | LOW                         |   | IBIAS, VC
                +--> [ strongarm x2 ] --> HIGH, LOW (pins)   [ bias_dac ]
                          ^
                 [ threshold_ladder ] <-- VREFP/VREFN
@@ -124,11 +124,11 @@ Power-up order
 The input switches' PMOS wells sit on VREFP. Bring up VDD, then VREFP and VREFN, and
 apply the input only after VREFP has settled, because an input above VREFP forward-biases
 the PMOS source junctions. Keep each input pin between 0 V and VREFP in operation and
-while the references ramp. IREF and the code may be applied with VDD. The stage
-ramp of the sign-off starts at the first conversion after the reset operating point (row
-function), and the first conversion after the clock has stopped for 2 us or 10 us at the
-reset levels of the phase table lies within 0.5 LSB of a running conversion (row
-pause_recovery), so you can use every conversion.
+while the references ramp. IREF and the code may be applied with VDD. Discard the
+first conversion after power-up: from the DC operating point it read 2.85 LSB wrong at
+ff_hot and the second 0.47 LSB. The first conversion after the clock has stopped for
+2 us or 10 us at the reset levels of the phase table lies within 0.5 LSB of a running
+conversion (row pause_recovery), so you can use every conversion after a pause.
 
 Electrical characteristics
 --------------------------
@@ -441,7 +441,7 @@ Layout
 ------
 
 The residue amplifier is drawn by ``layout/cdl_amp.tcl`` (``make layout``) with Magic's
-SKY130 device generators and measures 262.5 x 225.6 um. It passes the kit's KLayout DRC,
+SKY130 device generators and measures 264.0 x 225.6 um. It passes the kit's KLayout DRC,
 Magic's full rules and LVS in ``signoff/cdl_amp.toml``. The input pair is interdigitated
 with a dummy at each end, and the two degeneration arrays (12 MIM units of 17.97 um a
 side) are interleaved by column in common centroid inside a ring of dummy units. The two

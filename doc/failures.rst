@@ -408,10 +408,14 @@ First conversions after the start
    value to a periodic level over about three conversions, and the first conversions were
    sampled on the way. The drawn line's wiring made the sag larger than on the schematic.
    The ramp then started after four warm-up periods (0.41 LSB at tt). The line now has a
-   source of its own (see Cascode gate charge drawn from IBIAS), VB starts within 0.2 mV
-   of its running level, and the ramp starts at the first conversion again (0.44 LSB at
-   tt, ``signoff sim signoff/viodeg.toml stage --corner tt`` after the codes were searched
-   again).
+   source of its own (see Cascode gate charge drawn from IBIAS), and VB starts within
+   0.2 mV of its running level. With the warm-up periods taken out the ramp read 0.44 LSB
+   at tt (``signoff sim signoff/viodeg.toml stage --corner tt``), but 2.85 LSB at ff_hot
+   in the CI run of commit 55bed35, all of it in the first conversion from the DC
+   operating point (0.47 LSB in the second, 0.25 LSB in the third). A pause of the clock
+   does not show it (row pause_recovery), so the first conversion after power-up carries
+   a start-up state that the operating point sets and a running stage never reaches. One
+   warm-up period stays in the ramp.
 
 Start-up in the residue record
    The hd deck restarted the transient after its amplitude pass and took its 32-conversion

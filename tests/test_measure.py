@@ -268,6 +268,19 @@ def test_post_stage_case():
     assert figures["settle_mv"] == pytest.approx(0.7, rel=1e-3)
 
 
+def test_post_stage_without_usable_gain(tmp_path):
+    # D = +1 residues that vanish and D = -1 residues of the wrong slope fit a negative gain
+    vin = np.linspace(-0.49, 0.49, 40)
+    code = np.where(vin > 0.125, 1, np.where(vin < -0.125, -1, 0))
+    res = np.where(code == 0, 1.87 * vin, np.where(code == 1, 0.0, -2.0 * (vin + 0.25)))
+    high, low = 1.8 * (code == 1), 1.8 * (code == -1)
+    write_table(str(tmp_path / "stage.txt"), ["vin", "res_early", "res_final", "high", "low", "vdd"],
+                zip(vin, res, res, high, low, np.full(40, 1.8)))
+    figures = post_stage.stage_figures(str(tmp_path))
+    assert figures["gain_fit"] <= 0
+    assert figures["error_lsb"] == pytest.approx(0.24 / measure.LSB_V, rel=1e-2)
+
+
 @pytest.mark.parametrize("cycles, count", [(3, 32), (1, 16)])
 def test_post_hd_case(tmp_path, cycles, count):
     x, y = polynomial_sine(1.87, 0.004, -0.02, 0.2674, cycles=cycles, count=count)

@@ -14,7 +14,7 @@ from pins, so the residue's HD3 is trimmed per part.
                    |   |   |                 |   |              |       |
 VINP/VINN --+--> [ sampler + MIM DAC ] --TOPP/TOPN--> [ cdl_amp ] --> RESP/RESN --> next stage
             |          ^      ^                 VB <--------+   ^
-            |          | HIGH | LOW                         |   | IBIAS
+            |          | HIGH | LOW                         |   | IBIAS, VC
             +--> [ strongarm x2 ] --> HIGH, LOW (pins)   [ bias_dac ]
                       ^
              [ threshold_ladder ] <-- VREFP/VREFN
@@ -149,15 +149,17 @@ part at its operating conditions, and both misses at the stored code are open it
 ## Layout
 
 The residue amplifier is drawn by `layout/cdl_amp.tcl` (`make layout`) with Magic's SKY130
-device generators. It measures 262.5 x 225.6 um (59,203 um2) and passes the kit's KLayout
+device generators. It measures 264.0 x 225.6 um (59,542 um2) and passes the kit's KLayout
 DRC, Magic's full rules and LVS in `signoff run signoff/cdl_amp.toml`. The input pair is
 interdigitated in two-finger units with a dummy at each end, and the two degeneration
 arrays (12 units of 17.97 um a side) are interleaved by column in common centroid inside a
 ring of dummy MIM units. The matched devices and their wiring are mirror images about the
 pair's centre, the two input lines run side by side between two grounded tracks, and the left load
 MIM is flipped so that both outputs pass the same plate contacts. The phase buffers, the
-replica and the cascode gate line's stack sit in a second row below. The load MIM side, 7.55 um, is set at the top of
-the script; it was lowered from 8.51 um after extraction to re-centre the gain.
+replica and the cascode gate line's stack sit in a second row below. The load MIM side, 8.3 um, is set at the top of
+the script. It was lowered from 8.51 to 7.55 um after the first extraction to re-centre
+the gain, and raised to 8.3 um once the cascode gate line had its own source, which
+raised the gain by 2.3 to 2.7%.
 
 ![Layout of the residue amplifier](doc/figures/cdl_amp_layout.png)
 
@@ -300,7 +302,6 @@ missing and runs `make test`.
 | `trim/codes.spice` | the trimmed code of each corner, written by `make trim` |
 | `signoff/` | the two sign-off configurations, the locked limits and the open items (`signoff/pending`) |
 | `corners/crossed.toml` | the crossed corners, kept out of `signoff/` so that CI does not run them |
-| `model/` | the stage's real-number SystemVerilog model and its testbenches |
 | `tests/` | measurement tests, and the planted faults in `tests/faults/` |
 | `requirements.txt` | the Python packages |
 | `doc/` | datasheet, design review, design failures, testbenches and their CPU time, figures |
