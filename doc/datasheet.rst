@@ -176,20 +176,20 @@ part can keep.
      - -49.2
      - the same search's run at code 32
    * - HD3 at the stored code, trimmed (dBc)
-     - CI_HD3_TT
-     - CI_HD3_SS
-     - CI_HD3_FF
-     - CI run of commit CI_COMMIT, row hd3_trimmed
+     - -77.0
+     - -82.1
+     - -74.4
+     - CI run of commit a0a79d5, row hd3_trimmed
    * - Gain at code 32, untrimmed
-     - CI_GAIN_TT
-     - CI_GAIN_SS
-     - CI_GAIN_FF
-     - CI run of commit CI_COMMIT, row gain
+     - 1.873
+     - 1.7777
+     - 1.961
+     - CI run of commit a0a79d5, row gain
    * - Input-referred offset sigma before trim, 30 samples (mV)
-     - CI_OFS_TT
-     - CI_OFS_SS
-     - CI_OFS_FF
-     - CI run of commit CI_COMMIT, rows offset_sigma and offset_sigma_corners (schematic
+     - 2.47
+     - 2.44
+     - 2.49
+     - CI run of commit a0a79d5, rows offset_sigma and offset_sigma_corners (schematic
        transistors with the extracted amplifier)
 
 The ``make trim`` search ran on the hd deck's earlier record (32 conversions after a
@@ -211,11 +211,11 @@ narrows the bracket three codes at a time, 11 runs in all, and takes the neighbo
 the lower HD3. One code moves the bias current by about 1.1% and HD3 by about 10 dB near
 the null, so the trimmed HD3 depends on how close the nearest code lies to the null.
 
-After a code change, wait 5 conversions before you use the residue. The bias DAC steers
+After a code change, wait 4 conversions before you use the residue. The bias DAC steers
 each unit's current between the amplifier and a dump, so its mirror gates never move, and
 the residual settling comes from the amplifier's bias node. With a step from code 29 to
-33 the gain holds within 0.1% of its final value after 5 conversions at tt and 4 at ss_cold
-and ff_hot (CI run of commit 45625e6, row code_step).
+33 the gain holds within 0.1% of its final value after 4 conversions at every corner (CI
+run of commit a0a79d5, row code_step).
 
 Mismatch and temperature move the null, which is why the trim is per part and repeated
 when the temperature changes.
@@ -362,8 +362,11 @@ self-checking testbench.
 The model bench (``python/model.py``, row ``model`` of the sign-off) fits these at each
 corner and checks the model against transistor runs that it was not fitted to.
 
-The fitted parameters and the model's figures, from the model bench in the CI run of
-commit 45625e6 (``.ci/run`` in a fresh clone, 2026-12-21):
+The fitted parameters and the model's figures below are from the model bench in the CI
+run of commit 45625e6 (``.ci/run`` in a fresh clone, 2026-12-21), on the design before the
+cascode gate line had its own source, at the codes of that design. The CI run of commit
+a0a79d5 fitted the model again on the present design and met every model row (electrical
+table above), but its parameters have not been copied into this table yet:
 
 .. list-table::
    :header-rows: 1

@@ -21,12 +21,13 @@ VINP/VINN --+--> [ sampler + MIM DAC ] --TOPP/TOPN--> [ cdl_amp ] --> RESP/RESN 
 ```
 
 The residue amplifier is drawn and extracted. The sampler, comparators, ladder and bias
-DAC are schematic transistors with estimated wire loads.
+DAC are schematic transistors with estimated wire loads. The amplifier's cascode gates are
+driven from a line of their own (VC), which the bias DAC's second output feeds.
 
 ## Results
 
 Every figure below comes from `.ci/run` (`make test`) in a fresh clone of commit
-45625e6 with an empty HOME, on 2026-12-21. The source is the extracted residue amplifier
+a0a79d5 with an empty HOME, on 2026-12-21. The source is the extracted residue amplifier
 (capacitance only) with the other blocks as schematic transistors with estimated wire
 loads, except the offset, HD2-mismatch and noise rows, which the specification states on
 schematic transistors and which here run with the same netlists, and the model rows,
@@ -35,84 +36,83 @@ ss_cold is ss at 1.71 V and 0 C with high R and C, and ff_hot is ff at 1.89 V an
 low R and C. The margin is the distance of the worst corner from the limit. The datasheet
 (`doc/datasheet.rst`) gives every row of that run with its least and greatest value.
 
-The chain benches run at `reltol=3e-4` with a 0.2 ns step, which CI needs to finish within
-two hours. Against the earlier `reltol=1e-4` and 0.1 ns (CI run of commit fa43d58, whose
-worst-corner figures the run of commit a781cc2 repeated), the worst corner of each HD3 row
-moved by at most 1.6 dB (hd3_trimmed, -77.0 dBc at ss_cold against -78.6 dBc), that of
-each HD2 row by at most 1.1 dB (hd2_layout, -72.6 against -73.7 dBc) and the gain by
-0.07%, and code_step at tt went from 4 to 5 conversions, the row's limit.
-`doc/benches.rst` compares the settings on the hd bench.
+In this release the amplifier's cascode gate line runs from a source of its own (the
+bias DAC's second output into a half-scale replica stack), so VB carries no switching
+charge. That raised the gain by 2.3 to 2.7%, the load MIM was raised from 7.55 to 8.3 um
+to re-centre it, and the codes were searched again. The benches now run only the
+conversions that their figures need (`doc/benches.rst`, sections Residue distortion and
+Short runs). The hd deck records 16 conversions of one cycle and no longer restarts after
+its amplitude pass, whose start-up error had set most of the earlier HD2 figures, so the
+HD rows are not comparable with earlier releases. Figures below about -72 dBc lie at the
+numerical floor of `reltol=3e-4` with a 0.2 ns step, where two records of one design
+differ by several decibels.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|
-| Reconstruction error on the ramp | at most 2 LSB | 0.39 | 0.56 | 0.80 | 1.20 LSB | met |
-| HD3 at 1 Vpp-diff residue, stored code | at most -60 dBc | -80.7 | -77.0 | -79.6 | 17.0 dB | met |
-| HD3 after trim at tt (stretch) | at most -70 dBc | -80.7 | | | 10.7 dB | met |
-| Gain at the power-on code 32 | 1.75 to 2.0 | 1.869 | 1.7658 | 1.966 | 0.90% at ss_cold, 1.7% at ff_hot | met |
-| Gain at code 32 at 0 C and 70 C | 1.75 to 2.0 | 1.851, 1.888 | 1.7658, 1.797 | 1.933, 1.966 | 0.90%, 1.7% | met |
-| HD2 on the extracted amplifier, no mismatch | at most -70 dBc | -73.9 | -72.6 | -74.9 | 2.6 dB | met |
-| HD2, worst of 16 mismatch samples | at most -55 dBc | -66.7 | -63.0 | -69.5 | 8.0 dB | met |
-| Input-referred offset sigma, 30 samples | at most 4 mV | 1.82 | 1.79 | 1.85 | 2.15 mV | met |
-| Residue settling, 22 ns into the amplify phase | at most 1 mV | 0.0055 | 0.0102 | 0.028 | 0.97 mV | met |
-| Residue settling, amplifier alone (`signoff/cdl_amp.toml`, `reltol=1e-4`) | at most 1 mV | 0.0091 | 0.0176 | 0.142 | 0.86 mV | met |
-| Input-referred noise, .noise estimate with kT/C | at most 200 uVrms | 157 | 143 | 191 | 9 uVrms | met |
-| Power at 20 MS/s | at most 0.9 mW | 0.287 | | | 0.61 mW | met |
-| HD3 with the input common mode stepping 20 mV | at most -60 dBc | -75.4 | -73.7 | -89.9 | 13.7 dB | met |
-| HD3 near Nyquist (9.375 MHz), stored code | at most -60 dBc | -69.8 | -66.4 | -76.5 | 6.4 dB | met |
-| HD3 near Nyquist at tt (stretch) | at most -70 dBc | -69.8 | | | | missed by 0.2 dB (stretch, gates nothing) |
-| hd bench gain against the ramp's fitted gain | at most 0.5% | 0.33 | 0.12 | 0.46 | 0.04% | met |
+| Reconstruction error on the ramp | at most 2 LSB | 0.45 | 0.46 | 0.77 | 1.23 LSB | met |
+| HD3 at 1 Vpp-diff residue, stored code | at most -60 dBc | -77.0 | -82.1 | -74.4 | 14.4 dB | met |
+| HD3 after trim at tt (stretch) | at most -70 dBc | -77.0 | | | 7.0 dB | met |
+| Gain at the power-on code 32 | 1.75 to 2.0 | 1.873 | 1.7777 | 1.961 | 1.58% at ss_cold, 1.93% at ff_hot | met |
+| Gain at code 32 at 0 C and 70 C | 1.75 to 2.0 | 1.859, 1.887 | 1.7777, 1.800 | 1.937, 1.961 | 1.58%, 1.93% | met |
+| HD2 on the extracted amplifier, no mismatch | at most -70 dBc | -90.5 | -85.0 | -95.3 | 15.0 dB | met |
+| HD2, worst of 16 mismatch samples | at most -55 dBc | -65.3 | -62.1 | -69.1 | 7.1 dB | met |
+| Input-referred offset sigma, 30 samples | at most 4 mV | 2.47 | 2.44 | 2.49 | 1.51 mV | met |
+| Residue settling, 22 ns into the amplify phase | at most 1 mV | 0.0054 | 0.0091 | 0.0445 | 0.96 mV | met |
+| Residue settling, amplifier alone (`signoff/cdl_amp.toml`, `reltol=1e-4`, IBIAS and VC at the earlier codes) | at most 1 mV | 0.0084 | 0.0177 | 0.141 | 0.86 mV | met |
+| Input-referred noise, .noise estimate with kT/C | at most 200 uVrms | 158 | 144 | 192 | 8 uVrms | met |
+| Power at 20 MS/s | at most 0.9 mW | 0.305 | | | 0.59 mW | met |
+| HD3 with the input common mode stepping 20 mV | at most -60 dBc | -72.6 | -83.6 | -73.7 | 12.6 dB | met |
+| HD3 near Nyquist (9.375 MHz), stored code | at most -60 dBc | -66.9 | -67.0 | -75.4 | 6.9 dB | met |
+| HD3 near Nyquist at tt (stretch) | at most -70 dBc | -66.9 | | | | missed by 3.1 dB (stretch, gates nothing) |
+| hd bench gain against the ramp's fitted gain | at most 0.5% | 0.28 | 0.10 | 0.43 | 0.07% | met |
 | Capture holds against a decision 6 ns after the PH2 rise | 0 changes | 0 | 0 | 0 | | met |
-| Conversions until the gain holds within 0.1% after a code step from 29 to 33 | at most 5 | 5 | 4 | 4 | 0 at tt | met |
+| Conversions until the gain holds within 0.1% after a code step from 29 to 33 | at most 5 | 4 | 4 | 4 | 1 | met |
+| First conversion after a 2 us or 10 us clock pause | at most 0.5 LSB | 0.16 | 0.24 | 0.35 | 0.15 LSB | met |
+| Residue change for a 10 mV step of VDD | at most 0.1 LSB | 0.16 | 0.49 | 0.13 | | missed at every corner, open |
 | Comparator threshold error, worst of 30 mismatch samples | at most 30 mV | 12.25 | 11.75 | 11.75 | 17.75 mV | met |
-| Model gain against the transistors, the model's own output on the stage ramp | at most 1.5% | 0.22 | 0.21 | 0.24 | 1.26% | met |
-| Model SNDR, 9-bit ideal backend (judged at ss_cold) | at least 58 dB | | 60.5 | | 2.5 dB | met |
+| Model gain against the transistors, on 14 levels of the stage ramp | at most 1.5% | 0.23 | 0.23 | 0.27 | 1.23% | met |
+| Model SNDR, 9-bit ideal backend (judged at ss_cold) | at least 58 dB | | 60.4 | | 2.4 dB | met |
 | Model output spread of one DC input against sigma_n x G | at most 20% | 0.55 | 0.55 | 0.55 | 19.4% | met |
-| Model HD3 at code 32 against the transistors' hd run, cubic fitted at 0.26 V | at most 3 dB | 0.22 | 0.25 | 0.33 | 2.67 dB | met |
-| The same, cubic fitted at 0.2 V (stretch) | at most 3 dB | 4.02 | 0.82 | 1.79 | | missed by 1.02 dB at tt (stretch, gates nothing) |
+| Model HD3 at code 32 against the transistors' hd run, cubic fitted at 0.26 V | at most 3 dB | 0.49 | 0.04 | 0.21 | 2.51 dB | met |
+| The same, cubic fitted at 0.2 V (stretch) | at most 3 dB | 7.91 | 0.28 | 1.65 | | missed by 4.91 dB at tt (stretch, gates nothing) |
 | Model decision transitions against the whole stage, 1 mV steps | at most 5 mV | 0 | 0 | 0 | 5 mV | met |
+| Bias search logic: bench, slack, violations | locked rows | | | | | not built yet (open) |
 
-The model's SNDR at tt and ff_hot, which the row does not judge, is 60.07 and 59.18 dB in
-the same run.
+Both configurations end as follows in that run: `signoff/cdl_amp.toml` `SIGNOFF PASS`
+(DRC, LVS, extraction and the amplifier's settling row), and `signoff/viodeg.toml`
+`SIGNOFF OPEN`: 26 of 30 spec items met, the four others on the pending list (supply_step
+and the three rows of the bias search logic, which is not built), and 3 of 3 planted
+faults caught. OPEN is not a sign-off. The run took 60.8 minutes of wall time on eight
+cores (450 minutes of user CPU time, the stage's rows 3,158 s and its faults 443 s),
+against 78.0 minutes and 575 CPU minutes for commit 45625e6, and past the 45 minutes
+that this release aimed at. On a machine with two cores it would need about four hours.
 
-Both configurations end in `SIGNOFF PASS` in that run: `signoff/cdl_amp.toml` (DRC,
-LVS, extraction and the amplifier's settling row) and `signoff/viodeg.toml` (25 of 25
-spec items and 3 of 3 planted faults caught). The run took 78.0 minutes of wall time on eight cores (575 minutes of user CPU time, the
-stage's rows 4,139 s and its faults 492 s), against about 124 minutes for commit a781cc2
-at `reltol=1e-4`, and it is still well past the 30 minutes that CI aims at. The open items in
-`signoff/pending` are the project's own and gate no row: the second stage's bias, the
-crossed corners on the extracted amplifier, the 1% gain margin at ss_cold (0.90%), the
-near-Nyquist stretch goal, the model's
-HD3 with a cubic fitted at 0.2 V, and the temperature law of IREF.
+The stored bias codes are 31 at tt, 49 at ss_cold and 18 at ff_hot (`make trim` of
+2026-12-21 on the extracted amplifier with its own cascode gate line, `trim/codes.spice`).
+The cascode gate line's change moved the nulls down by about four codes, so the slow
+corner's null now lies 14 codes below the top of the range.
 
-The stored bias codes are 35 at tt, 55 at ss_cold and 21 at ff_hot (`make trim` of
-2026-12-20 on the extracted amplifier with both comparators on the chain,
-`trim/codes.spice`). The extracted source nodes carry about 430 fF of wiring each, which
-moved the nulls up by about six codes from the schematic's 29, 49 and 16, so the null at
-ss_cold lies eight codes below the top of the range, and the highest of 8 mismatch samples
-there lies 3.7 codes below it (`make trim-spread`).
+Three planted faults are caught in that run: the swapped DAC flip by function_typical
+(the fitted gain is then negative, and the input is rebuilt from D x 250 mV alone), the
+detoured output wire (14 fF more on OUTP) by hd2_layout, and a sampler that leaves the
+positive side's B DAC unit out by model_sndr.
 
-Three planted faults are caught in that run: the swapped DAC flip by function_typical,
-the detoured output wire (14 fF more on OUTP) by hd2_layout, and a sampler that leaves the
-positive side's B DAC unit out by model_sndr. In the last, for D = +1 only the negative
-side's unit flips, so the transistors' D = +1 residues nearly vanish; on a patched copy
-the model bench at ss_cold read an SNDR of 31.1 dB (`signoff sim` before the CI run).
+The supply step row is open. A 10 mV step of VDD between conversions moves the D = +1
+and -1 residues through the timing of the DAC flip against the bottom-plate short, and
+through a dynamic change of the bias DAC's output (`doc/failures.rst`, DAC step against
+VDD). Three attempts inside the sampler are recorded there, and none mended it.
 
 The records that CI does not make are listed in the datasheet with their commands. They
-were made at `reltol=1e-4` with a 0.1 ns step, before CI moved to `3e-4` and 0.2 ns.
-`make temperature` (2026-12-20, extracted amplifier) shows the null moving by seven to
-eight codes from 0 to 70 C at every corner with IREF proportional to absolute
-temperature, so HD3 at the stored code misses -60 dBc at 4 of the 6 off-temperature points
-(-53.2 to -58.3 dBc); an IREF exponent of 0.65 (`make iref-tc`) cut that drift to one or
-two codes. `make spectrum` records the model's 4096-point spectrum at each corner with the
-CI run's parameters. `make sweep SWEEP_STEP=8` records HD3 and HD2 at every eighth code and
-the stored code's neighbours at each corner (`results/sweep_*.csv`, `doc/figures/sweep.png`).
-`make trim-spread` (2026-12-21, extracted amplifier) re-trimmed 8 seeded mismatch samples
-at each corner at 0 and 70 C: every null lies inside the code range (19.3 to 59.3), HD3 at
-each trimmed code is at most -72.5 dBc, and the slow corner at 0 C leaves 3.7 codes above
-its highest null (`results/trim_spread.txt`; that run exited 1 on a lookup after every
-search had written its record, fixed afterwards). The common-mode sweep (`make cm-sweep`) is a record of the first release's schematic
-amplifier. Outside the specified input common mode of 0.9 V within 20 mV, HD3 at the tt code
-rose to -58.0 dBc at 0.80 V and -63.1 dBc at 1.00 V.
+were made on the design before the cascode gate line had its own source and before the
+load MIM grew to 8.3 um, at the earlier codes 35, 55 and 21, at `reltol=1e-4` with a 0.1 ns
+step, and they were not made again. `make temperature` showed the null moving by seven to
+eight codes from 0 to 70 C at every corner with IREF proportional to absolute temperature,
+and an IREF exponent of 0.65 (`make iref-tc`) cut that drift to one or two codes. `make
+trim-spread` re-trimmed 8 seeded mismatch samples at each corner at 0 and 70 C and found
+every null inside the code range. `make sweep SWEEP_STEP=8` records HD3 and HD2 against
+the code (`results/sweep_*.csv`, `doc/figures/sweep.png`), and `make spectrum` the model's
+spectrum with the parameters of the CI run of commit 45625e6. The common-mode sweep (`make
+cm-sweep`) is a record of the first release's schematic amplifier.
 
 ![Spectrum of the model with an ideal 9-bit backend at each corner](doc/figures/model_spectrum.png)
 
@@ -225,7 +225,9 @@ res = G (x + a2 x^2 + a3 x^3) + v_os
 
 The parameters are fitted at each corner by the model bench (`signoff sim
 signoff/viodeg.toml model`) at the stored bias code. The table gives the values fitted in
-the CI run of commit 45625e6.
+the CI run of commit 45625e6, on the design before the cascode gate line had its own
+source; the run of commit a0a79d5 fitted them again on the present design, and its values
+are not copied here yet.
 
 | Parameter | Unit | tt | ss_cold | ff_hot | Fitted to |
 |---|---|---|---|---|---|
