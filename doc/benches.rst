@@ -175,9 +175,9 @@ step benches at ``reltol=1e-4`` and the amplifier with its own cascode gate line
 run took 60.8 minutes of wall time and 450 minutes of user CPU time: the stage's rows
 3,158 s and its three faults 443 s. The CI run of commit 55bed35, the same but for the
 stage ramp's warm-up period and the stage bench's handling of a non-positive gain, took
-48.2 minutes and 357 CPU minutes (its rows 2,502 s, faults 352 s), so the wall time of
-one configuration varies by about a fifth between runs on this machine. Both are past the
-45 minutes wanted, and the item stays open in ``signoff/pending``.
+48.2 minutes and 357 CPU minutes (its rows 2,502 s, faults 352 s). One warm-up period
+does not explain the difference of 93 CPU minutes, and its cause was not looked into. Both
+are past the 45 minutes wanted, and the item stays open in ``signoff/pending``.
 
 Time step and tolerance
 ~~~~~~~~~~~~~~~~~~~~~~~
