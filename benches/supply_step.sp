@@ -10,15 +10,10 @@
 .param vin_edge=0.35
 .param supply_step=10m
 
-* supplies, references and pins, with the deck's own VDD source in place of rails.spice
+* references and pins, with the deck's own VDD source in place of rails.spice
+.include $ROOT/benches/lib/references.spice
 .include $ROOT/benches/lib/pins.spice
 xcode code0 code1 code2 code3 code4 code5 0 code_pins code={code}
-vrefp refp_src 0 1.4
-rrefp refp_src vrefp 25
-vrefn refn_src 0 0.4
-rrefn refn_src vrefn 25
-biref vdd iref I = 10u*(temper+273.15)/300.15
-rirefo vdd iref 50Meg
 
 * clocks and the stage with its load
 xphases ph1 ph1e phr ph2 pha phn phne 0 phases
