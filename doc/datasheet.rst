@@ -60,12 +60,17 @@ Pins
        between 0 V and VREFP
    * - RESP, RESN
      - out
-     - residue, 1 Vpp-diff full scale, into the next stage's sampling network (the same
-       input network as this stage's, sampled at 47.0 ns)
+     - residue, 1 Vpp-diff full scale, into the next stage's sampling network, a
+       half-scale copy of this stage's (0.8 pF a side, ``benches/lib/next_stage.spice``),
+       sampled at 47.0 ns. The gain falls as this load grows, and with a full-size copy
+       of this stage's input network it falls to about half
    * - HIGH, LOW
      - out
      - captured decisions (input above +125 mV, below -125 mV); valid from 0.5 ns after
-       the PH2 rise to the next PH1 rise, low while PH1 is high
+       the PH2 rise to the next PH1 rise, low while PH1 is high. The figures hold with
+       HIGH and LOW unloaded. These nodes also switch the DAC during integration, so a
+       load on them moves the D = +1 and -1 residues and delays the decision; buffer
+       each with a minimum-size gate beside the stage
    * - VREFP, VREFN
      - in
      - references, 1.4 V and 0.4 V, from a reference buffer; 20 pF of MIM decoupling each
@@ -79,7 +84,8 @@ Pins
      - bias code, static CMOS levels; the power-on code is 32
    * - PH1, PH1E, PHR, PH2, PHA
      - in
-     - clock phases, rail to rail, see the timing table
+     - clock phases, rail to rail, with 150 ps edges through 100 ohm; see the timing
+       table
    * - VDD, VSS
      - supply
      - 1.8 V nominal, 1.71 to 1.89 V
@@ -118,15 +124,27 @@ high into the next one. The next stage runs the same table 25 ns later.
      - 40.0
      - amplifier cascodes conduct; integration ends at the fall
 
+The figures hold for phases with 150 ps edges through 100 ohm, the drive of every bench
+(``benches/lib/phases.spice``). PH2's rise starts the transfer of the signal into the
+integrating amplifier, so a slower PH2 edge lowers the gain and moves the HD3 null: with a
+kit ``sky130_fd_sc_hd__clkbuf_4`` on each phase the gain at ss_cold falls below its 1.75
+limit and the stored codes no longer lie at the null. The project's benches do not run a
+slower drive.
+
 Power-up order
 --------------
 
-The input switches' PMOS wells sit on VREFP. Bring up VDD, then VREFP and VREFN, and
-apply the input only after VREFP has settled, because an input above VREFP forward-biases
-the PMOS source junctions. Keep each input pin between 0 V and VREFP in operation and
-while the references ramp. IREF and the code may be applied with VDD. Discard the
-first conversion after power-up: from the DC operating point it read 2.85 LSB wrong at
-ff_hot and the second 0.47 LSB. The first conversion after the clock has stopped for
+The input switches' PMOS wells sit on VREFP. Bring up VDD, then VREFP and VREFN, and apply
+the input only after VREFP has settled, because an input above VREFP forward-biases the
+PMOS source junctions. Keep each input pin between 0 V and VREFP in operation and while
+the references ramp. IREF and the code may be applied with VDD. From an unpowered start
+the bias DAC's mirror gate is pulled to its level by a fraction of IREF, so the residue is
+wrong for microseconds after VDD rises, and conversions in that time fail. Discard
+conversions until the bias has settled. The project's benches start from the DC operating
+point and do not run a power-up, so they give no figure for that time. From the DC
+operating point the first conversion read 2.85 LSB wrong at ff_hot and the second 0.47 LSB
+(stage ramp without its warm-up period, CI run of commit 55bed35); these come from the DC
+operating point, not from a power-up. The first conversion after the clock has stopped for
 2 us or 10 us at the reset levels of the phase table lies within 0.5 LSB of a running
 conversion (row pause_recovery), so you can use every conversion after a pause.
 
@@ -155,7 +173,8 @@ The residue's HD3 nulls at one bias current, so the bias code must be trimmed on
 part at its operating temperature. The stored codes below come from ``make trim`` on the
 extracted amplifier with both comparators on the chain. They are the codes at which the
 sign-off rows run, and they show where the null lies at each corner, not a code that a
-part can keep.
+part can keep. They hold for the phase drive of the timing section, 150 ps edges through
+100 ohm; a slower PH2 edge moves the null away from them.
 
 .. list-table::
    :header-rows: 1
@@ -204,12 +223,14 @@ No trim acts on the offset. The comparators need no trim either: their worst thr
 error over 30 mismatch samples is at most 12.25 mV at every corner, within the 30 mV that the
 redundancy is budgeted for.
 
-To trim a part, convert a full-scale sine with D held at zero and measure the residue's
-third harmonic, then search the code at which its sign changes. ``python/trim.py`` does
-this on the transistors: it reads the signed third harmonic at codes 0 and 63 and then
-narrows the bracket three codes at a time, 11 runs in all, and takes the neighbour with
-the lower HD3. One code moves the bias current by about 1.1% and HD3 by about 10 dB near
-the null, so the trimmed HD3 depends on how close the nearest code lies to the null.
+In simulation, the search converts a full-scale sine with D held at zero by the deck
+(``python/trim.py``), measures the residue's third harmonic and searches the code at which
+its sign changes. The pins give no way to hold D at zero, so a part cannot be trimmed by
+this procedure. On the transistors the search reads the signed third harmonic at codes 0
+and 63 and then narrows the bracket three codes at a time, 11 runs in all, and takes the
+neighbour with the lower HD3. One code moves the bias current by about 1.1% and HD3 by
+about 10 dB near the null, so the trimmed HD3 depends on how close the nearest code lies
+to the null.
 
 After a code change, wait 4 conversions before you use the residue. The bias DAC steers
 each unit's current between the amplifier and a dump, so its mirror gates never move, and

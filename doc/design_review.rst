@@ -399,3 +399,9 @@ blocks as schematic transistors.
        and a dynamic change of the bias DAC's output (design failures, DAC step against
        VDD). Three attempts inside the sampler are recorded there. The row stays open.
      - supply_step bench (row supply_step, open in ``signoff/pending``)
+   * - D1
+     - The datasheet left out the phase edges, the residue load and the unloaded HIGH and
+       LOW that its figures need, and gave power-up and trim rules that fail on a part.
+     - serious
+     - Datasheet and README state them.
+     - datasheet

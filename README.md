@@ -88,7 +88,8 @@ against 78.0 minutes and 575 CPU minutes for commit 45625e6, and past the 45 min
 that this release aimed at. On a machine with two cores it would need about four hours.
 
 The stored bias codes are 31 at tt, 49 at ss_cold and 18 at ff_hot (`make trim` of
-2026-12-21 on the extracted amplifier with its own cascode gate line, `trim/codes.spice`).
+2026-12-21 on the extracted amplifier with its own cascode gate line, `trim/codes.spice`),
+for phases with 150 ps edges through 100 ohm.
 The cascode gate line's change moved the nulls down by about four codes, so the slow
 corner's null now lies 14 codes below the top of the range.
 
@@ -173,19 +174,24 @@ against the schematic.
 | Pin | Direction | Function |
 |---|---|---|
 | VINP, VINN | in | input, 1 Vpp-diff full scale, common mode 0.9 V within 20 mV |
-| RESP, RESN | out | residue, 1 Vpp-diff full scale, into the next stage's sampling network |
-| HIGH, LOW | out | captured decisions: input above +125 mV, below -125 mV; valid from 0.5 ns after the PH2 rise to the next PH1 rise, 0 while PH1 is high |
+| RESP, RESN | out | residue, 1 Vpp-diff full scale, into the next stage's sampling network, a half-scale copy of this stage's (0.8 pF a side, `benches/lib/next_stage.spice`). The gain falls as this load grows, and with a full-size copy of this stage's input network it falls to about half |
+| HIGH, LOW | out | captured decisions: input above +125 mV, below -125 mV; valid from 0.5 ns after the PH2 rise to the next PH1 rise, 0 while PH1 is high. The figures hold with HIGH and LOW unloaded. These nodes also switch the DAC during integration, so a load on them moves the D = +1 and -1 residues and delays the decision; buffer each with a minimum-size gate beside the stage |
 | VREFP, VREFN | in | references, 1.4 V and 0.4 V, from the reference buffer; 20 pF of MIM decoupling each inside. VREFP also biases the input PMOS wells, so it must be up before signals are applied |
 | IREF | in | 10 uA at 27 C into the pin, proportional to absolute temperature (10 uA x T / 300.15 K) |
 | CODE5..CODE0 | in | bias code, static CMOS; the power-on code is 32 |
-| PH1, PH1E, PHR, PH2, PHA | in | clock phases, see below |
+| PH1, PH1E, PHR, PH2, PHA | in | clock phases, rail to rail, with 150 ps edges through 100 ohm; see below |
 | VDD, VSS | supply | 1.8 V nominal |
 
 ## Timing
 
-The stage runs on a 50 ns period (20 MS/s). Each phase comes from the chip's clock
-generator as a rail-to-rail signal. Times are in ns within one period; a phase that rises
-late in the period stays high into the next one.
+The stage runs on a 50 ns period (20 MS/s). Each phase is a rail-to-rail signal. The
+figures hold for phases with 150 ps edges through 100 ohm, the drive of every bench
+(`benches/lib/phases.spice`). PH2's rise starts the transfer of the signal into the
+integrating amplifier, so a slower PH2 edge lowers the gain and moves the HD3 null: with a
+kit `sky130_fd_sc_hd__clkbuf_4` on each phase the gain at ss_cold falls below its 1.75
+limit and the stored codes no longer lie at the null. The project's benches do not run a
+slower drive. Times are in ns within one period; a phase that rises late in the period
+stays high into the next one.
 
 | Phase | Rises at | Falls at | Function |
 |---|---|---|---|
