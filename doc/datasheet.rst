@@ -84,8 +84,7 @@ Pins
      - bias code, static CMOS levels; the power-on code is 32
    * - PH1, PH1E, PHR, PH2, PHA
      - in
-     - clock phases, rail to rail, with 150 ps edges through 100 ohm; see the timing
-       table
+     - clock phases, rail to rail, see the timing table
    * - VDD, VSS
      - supply
      - 1.8 V nominal, 1.71 to 1.89 V
@@ -142,11 +141,11 @@ the bias DAC's mirror gate is pulled to its level by a fraction of IREF, so the 
 wrong for microseconds after VDD rises, and conversions in that time fail. Discard
 conversions until the bias has settled. The project's benches start from the DC operating
 point and do not run a power-up, so they give no figure for that time. From the DC
-operating point the first conversion read 2.85 LSB wrong at ff_hot and the second 0.47 LSB
-(stage ramp without its warm-up period, CI run of commit 55bed35); these come from the DC
-operating point, not from a power-up. The first conversion after the clock has stopped for
-2 us or 10 us at the reset levels of the phase table lies within 0.5 LSB of a running
-conversion (row pause_recovery), so you can use every conversion after a pause.
+operating point, not from a power-up, the first conversion read 2.85 LSB wrong at ff_hot
+and the second 0.47 LSB (stage ramp without its warm-up period, CI run of commit 55bed35).
+The first conversion after the clock has stopped for 2 us or 10 us at the reset levels of
+the phase table lies within 0.5 LSB of a running conversion (row pause_recovery), so you
+can use every conversion after a pause.
 
 Electrical characteristics
 --------------------------

@@ -88,8 +88,7 @@ against 78.0 minutes and 575 CPU minutes for commit 45625e6, and past the 45 min
 that this release aimed at. On a machine with two cores it would need about four hours.
 
 The stored bias codes are 31 at tt, 49 at ss_cold and 18 at ff_hot (`make trim` of
-2026-12-21 on the extracted amplifier with its own cascode gate line, `trim/codes.spice`),
-for phases with 150 ps edges through 100 ohm.
+2026-12-21 on the extracted amplifier with its own cascode gate line, `trim/codes.spice`).
 The cascode gate line's change moved the nulls down by about four codes, so the slow
 corner's null now lies 14 codes below the top of the range.
 
@@ -179,7 +178,7 @@ against the schematic.
 | VREFP, VREFN | in | references, 1.4 V and 0.4 V, from the reference buffer; 20 pF of MIM decoupling each inside. VREFP also biases the input PMOS wells, so it must be up before signals are applied |
 | IREF | in | 10 uA at 27 C into the pin, proportional to absolute temperature (10 uA x T / 300.15 K) |
 | CODE5..CODE0 | in | bias code, static CMOS; the power-on code is 32 |
-| PH1, PH1E, PHR, PH2, PHA | in | clock phases, rail to rail, with 150 ps edges through 100 ohm; see below |
+| PH1, PH1E, PHR, PH2, PHA | in | clock phases, see below |
 | VDD, VSS | supply | 1.8 V nominal |
 
 ## Timing
